@@ -1,0 +1,20 @@
+* NIPAF 1 MHz square supply ripple
+.include cells/nipaf_bq1.spice
+.include cells/nipaf_bq2.spice
+.include cells/nipaf_core.spice
+.include cells/nipaf.spice
+
+* PD falls at 10 us, 20 mV square ripple with 5 ns edges from 2 ms on
+.param pd_hi={vdd} pd_t=10u rip=0.02 rip_t=2m
+.include benches/drive.inc
+
+.control
+set num_threads=1
+tran 1u 2.02m 0 10u
+
+* last 10 ripple periods
+cutout 2.01m 2.02m
+let vod = v(outp) - v(outn)
+wrdata ripple.dat vod
+.endc
+.end

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* nipaf_bq2.spice  high-Q biquad, Q 1.306
+* ----------------------------------------------------------------------------
+* VCNA/VCNB (CMFB outputs) and VGA/VGB (load gates) are joined at the top level.
+* They are separate pins only so that the stability testbench can break each
+* common-mode loop at the CMFB output.
+
+.subckt nipaf_bq2 VDDA VSS INP INN OUTP OUTN AP AN VBP VCM VCNA VCNB VGA VGB
+
+* units
+* input unit 1 + 1/A with A = 12, plus 1 % for the CMFB offset, restores the passband gain lost to finite node gain
+xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.053
+xfb   VDDA VSS OUTN OUTP AP   AN   VBP VGA nipaf_gm
+xint  VDDA VSS AP   AN   OUTP OUTN VBP VGB nipaf_gm size=2
+xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
+
+* common-mode feedback
+xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb
+xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb
+
+* node A, 63.8 pF per side
+* floating halves with opposite bottom plates, grounded share a third
+xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=103.1 l=103.1
+xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=103.1 l=103.1
+
+* node B, 82.7 pF per side
+xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3
+xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3
+xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=117.4 l=117.4
+xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=117.4 l=117.4
+
+* bottom plates and wiring (estimate)
+* 2 % of each floating half to substrate, 50 fF of routing per node
+cpa AP   VSS 0.14p
+cna AN   VSS 0.14p
+cpb OUTP VSS 0.29p
+cnb OUTN VSS 0.29p
+
+.ends nipaf_bq2

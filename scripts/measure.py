@@ -1,0 +1,391 @@
+# ----------------------------------------------------------------------------
+# measure.py  waveform and spectrum measurements for the NIPAF benches
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.interpolate import Akima1DInterpolator, CubicSpline
+from scipy.optimize import brentq
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# ngspice wrdata files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, complex_=False, count=None):
+    """Read an ngspice wrdata file written without wr_singlescale.
+
+    ngspice writes (x, y) column pairs for real vectors and (x, re, im)
+    triples for complex ones, one group per vector. Returns the x column
+    and an array of shape (vectors, points).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    rows = []
+    width = None
+    with path.open() as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if width is None:
+                width = len(fields)
+            elif len(fields) != width:
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, "
+                                   f"expected {width}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
+            if not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"{path}:{number}: value not finite in '{line.strip()}'")
+            rows.append(row)
+
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: only one row")
+
+    group = 3 if complex_ else 2
+    kind = "(x, re, im)" if complex_ else "(x, y)"
+    if width % group:
+        raise MeasureError(f"{path}: {width} columns do not form {kind} groups")
+
+    data = np.array(rows)
+    x = data[:, 0]
+    for column in range(group, width, group):
+        if not np.array_equal(data[:, column], x):
+            raise MeasureError(f"{path}: x columns differ, so the file does not "
+                               f"hold {kind} groups")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{path}: x column is not strictly increasing")
+
+    if complex_:
+        values = data[:, 1::3] + 1j * data[:, 2::3]
+    else:
+        values = data[:, 1::2]
+    values = values.T
+    if count is not None and len(values) != count:
+        raise MeasureError(f"{path}: {len(values)} vectors, expected {count}")
+    return x, values
+
+
+def window(t, v, start, stop):
+    """Samples of v over [start, stop], with the end points interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack or stop <= start:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s is outside the "
+                           f"record ({t[0]:.6g} s to {t[-1]:.6g} s)")
+    start = max(start, t[0])
+    stop = min(stop, t[-1])
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return times, np.interp(times, t, v)
+
+
+def time_mean(t, v):
+    """Time average of v over uneven steps."""
+    t = np.asarray(t, dtype=float)
+    return float(np.sum(time_weights(t) * np.asarray(v, dtype=float)) / (t[-1] - t[0]))
+
+
+def time_weights(t):
+    """Trapezoid weights, so that sums over uneven steps act as integrals."""
+    steps = np.diff(t)
+    weights = np.zeros(len(t))
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    return weights
+
+
+# ----------------------------------------------------------------------------
+# Distortion and tone fit
+# ----------------------------------------------------------------------------
+
+def thd_db(t, v, f0, periods, samples_per_period=256):
+    """THD of harmonics 2 to 10 over the last whole periods of the record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"periods must be a positive whole number, not {periods}")
+    periods = int(periods)
+    span = periods / f0
+    start = t[-1] - span
+    if start < t[0] - 1e-9 * span:
+        held = (t[-1] - t[0]) * f0
+        raise MeasureError(f"record holds {held:.3g} periods of {f0:.6g} Hz, "
+                           f"fewer than {periods}")
+
+    # uniform resampling
+    # A cubic spline rings where two time points lie very close together, so
+    # the Akima interpolant is used.
+    first = max(np.searchsorted(t, start) - 3, 0)
+    curve = Akima1DInterpolator(t[first:], v[first:])
+    points = periods * samples_per_period
+    grid = start + np.arange(points) * (span / points)
+    grid[0] = max(grid[0], t[first])
+    spectrum = np.abs(np.fft.rfft(curve(grid)))
+
+    fundamental = spectrum[periods]
+    harmonics = spectrum[2 * periods:10 * periods + 1:periods]
+    if fundamental == 0:
+        raise MeasureError(f"no tone at {f0:.6g} Hz")
+    return 20 * math.log10(math.sqrt(np.sum(harmonics ** 2)) / fundamental)
+
+
+class SineFit(NamedTuple):
+    amplitude: float
+    phase: float        # rad, v = offset + amplitude cos(2 pi f0 t + phase)
+    offset: float
+    residual: float     # rms
+
+
+def sine_fit(t, v, f0):
+    """Least-squares fit of offset + A cos + B sin at a known frequency."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 4 or len(t) != len(v):
+        raise MeasureError(f"sine fit needs at least four paired samples, got {len(t)}")
+
+    weights = time_weights(t)
+    scale = np.sqrt(weights)
+    angle = 2 * math.pi * f0 * t
+    basis = np.column_stack((np.ones_like(t), np.cos(angle), np.sin(angle)))
+    (offset, a, b), *_ = np.linalg.lstsq(basis * scale[:, None], v * scale, rcond=None)
+
+    residual = v - basis @ (offset, a, b)
+    rms = math.sqrt(np.sum(weights * residual ** 2) / np.sum(weights))
+    return SineFit(math.hypot(a, b), math.atan2(-b, a), float(offset), rms)
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def integrate_noise(f, density, f_lo, f_hi):
+    """RMS of a noise density in V/sqrt(Hz) over [f_lo, f_hi].
+
+    The power density is taken as a power law between points (straight in
+    log-log), which is exact for white and 1/f segments on a log sweep.
+    """
+    f = np.asarray(f, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if len(f) < 2 or len(f) != len(power):
+        raise MeasureError("noise data need at least two paired points")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("noise frequencies must be positive and increasing")
+    if np.any(np.asarray(density) < 0):
+        raise MeasureError("negative noise density")
+    if not f_lo < f_hi:
+        raise MeasureError(f"empty band {f_lo:.6g} Hz to {f_hi:.6g} Hz")
+    if f[0] > f_lo * (1 + 1e-6) or f[-1] < f_hi * (1 - 1e-6):
+        raise MeasureError(f"noise data ({f[0]:.6g} Hz to {f[-1]:.6g} Hz) do not "
+                           f"cover {f_lo:.6g} Hz to {f_hi:.6g} Hz")
+
+    # band edges
+    f_lo = max(f_lo, f[0])
+    f_hi = min(f_hi, f[-1])
+    inside = (f > f_lo) & (f < f_hi)
+    freqs = np.concatenate(([f_lo], f[inside], [f_hi]))
+    powers = np.array([power_at(f, power, x) for x in freqs])
+
+    total = 0.0
+    for f1, f2, p1, p2 in zip(freqs[:-1], freqs[1:], powers[:-1], powers[1:]):
+        if p1 <= 0 or p2 <= 0:
+            total += (p1 + p2) / 2 * (f2 - f1)
+            continue
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(total)
+
+
+def power_at(f, power, x):
+    """Power density at x, interpolated in log-log."""
+    index = int(np.clip(np.searchsorted(f, x), 1, len(f) - 1))
+    f1, f2 = f[index - 1], f[index]
+    p1, p2 = power[index - 1], power[index]
+    if p1 <= 0 or p2 <= 0:
+        return p1 + (p2 - p1) * (x - f1) / (f2 - f1)
+    share = math.log(x / f1) / math.log(f2 / f1)
+    return p1 * (p2 / p1) ** share
+
+
+# ----------------------------------------------------------------------------
+# Loop stability
+# ----------------------------------------------------------------------------
+
+def phase_margin(f, T):
+    """Least phase margin over every unity crossing of |T|, in degrees.
+
+    T is the return ratio (closed loop 1/(1 + T)). The phase is unwrapped
+    from the lowest frequency, where it is taken in (-180, 180]. Returns the
+    margin and the crossover frequency of the worst crossing.
+    """
+    f = np.asarray(f, dtype=float)
+    T = np.asarray(T, dtype=complex)
+    if len(f) < 2 or len(f) != len(T):
+        raise MeasureError("loop gain needs at least two paired points")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise MeasureError("loop gain frequencies must be positive and increasing")
+    if not np.all(np.isfinite(T)) or np.any(T == 0):
+        raise MeasureError("loop gain holds zero or non-finite points")
+
+    level = np.log(np.abs(T))
+    phase = np.degrees(np.unwrap(np.angle(T)))
+    logf = np.log(f)
+
+    margins = []
+    for i in range(len(f) - 1):
+        g1, g2 = level[i], level[i + 1]
+        if g1 * g2 > 0 or g1 == g2:
+            continue
+        share = g1 / (g1 - g2)
+        crossing = logf[i] + share * (logf[i + 1] - logf[i])
+        angle = phase[i] + share * (phase[i + 1] - phase[i])
+        margins.append((180 + angle, math.exp(crossing)))
+
+    if not margins:
+        raise MeasureError(f"|T| never crosses 1 ({np.abs(T).min():.3g} to "
+                           f"{np.abs(T).max():.3g} over {f[0]:.6g} Hz to {f[-1]:.6g} Hz)")
+    return min(margins)
+
+
+def tian_loop_gain(v_node, i_probe):
+    """Loop gain from the two injections at one break point.
+
+    The break holds a voltage source from the return side y to the forward
+    side x (vprobe x y dc 0) and a current source into x (iprobe 0 x).
+    v_node is v(x) with 1 V AC on vprobe. i_probe is the current from y to
+    x through vprobe, which is -i(vprobe), with 1 A AC on iprobe.
+    """
+    v_node = np.asarray(v_node, dtype=complex)
+    i_probe = np.asarray(i_probe, dtype=complex)
+
+    # Middlebrook's voltage and current ratios
+    voltage_ratio = -(v_node - 1) / v_node
+    current_ratio = -i_probe / (1 + i_probe)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+# ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+
+def butterworth4(f, fc):
+    """Magnitude of a unity-gain fourth-order Butterworth low-pass."""
+    return 1 / np.sqrt(1 + (np.asarray(f, dtype=float) / fc) ** 8)
+
+
+def f3db(f, H):
+    """First -3 dB point against the gain at the lowest frequency."""
+    f = np.asarray(f, dtype=float)
+    level = 20 * np.log10(np.abs(np.asarray(H)))
+    if len(f) < 2 or len(f) != len(level) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("response needs paired points at positive, increasing frequencies")
+    if not np.all(np.isfinite(level)):
+        raise MeasureError("response holds zero or non-finite points")
+
+    target = level[0] - 10 * math.log10(2)
+    below = np.nonzero(level < target)[0]
+    if len(below) == 0:
+        raise MeasureError(f"response never falls 3 dB below its {f[0]:.6g} Hz gain "
+                           f"up to {f[-1]:.6g} Hz")
+
+    # local cubic in log f
+    # A straight line between points reads the knee of a fourth-order roll-off
+    # 0.7% low at 20 points a decade, which is 0.2 dB of shape error at 2 fc.
+    i = below[0]
+    logf = np.log(f)
+    first, last = max(i - 3, 0), min(i + 3, len(f))
+    curve = CubicSpline(logf[first:last], level[first:last])
+    return math.exp(brentq(lambda x: curve(x) - target, logf[i - 1], logf[i]))
+
+
+def shape_error_db(f, H, f_lo=100.0):
+    """Largest dB error against a unity-gain Butterworth at the measured cutoff.
+
+    The band runs from f_lo to twice the cutoff. Returns the error and the
+    cutoff.
+    """
+    f = np.asarray(f, dtype=float)
+    cutoff = f3db(f, H)
+    f_hi = 2 * cutoff
+    if f[0] > f_lo * (1 + 1e-6) or f[-1] < f_hi * (1 - 1e-6):
+        raise MeasureError(f"response ({f[0]:.6g} Hz to {f[-1]:.6g} Hz) does not "
+                           f"cover {f_lo:.6g} Hz to {f_hi:.6g} Hz")
+
+    band = (f >= f_lo * (1 - 1e-6)) & (f <= f_hi * (1 + 1e-6))
+    level = 20 * np.log10(np.abs(np.asarray(H)[band]))
+    ideal = 20 * np.log10(butterworth4(f[band], cutoff))
+    return float(np.max(np.abs(level - ideal))), cutoff
+
+
+# ----------------------------------------------------------------------------
+# Supply ripple
+# ----------------------------------------------------------------------------
+
+def ripple_rejection_db(t, v, step):
+    """Ripple step over the peak output disturbance about its time average."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 2 or len(t) != len(v) or t[-1] <= t[0]:
+        raise MeasureError("ripple record needs at least two paired samples")
+    peak = np.max(np.abs(v - time_mean(t, v)))
+    if peak == 0:
+        raise MeasureError("output shows no disturbance at all")
+    return 20 * math.log10(step / peak)
+
+
+# ----------------------------------------------------------------------------
+# Post-script support
+# ----------------------------------------------------------------------------
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def env_float(name, default):
+    text = os.environ.get(name)
+    if text is None or text == "":
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name}={text!r} is not a number")
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure):
+    """Run a post script's measurement, with a one-line reason on failure."""
+    tool = Path(sys.argv[0]).stem
+    try:
+        report(measure())
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        sys.exit(1)
