@@ -5,8 +5,8 @@
 .include cells/nipaf.spice
 
 * PD held low: small-signal analysis at the active operating point
-.param sig_ac=1
 .include benches/drive.inc
+.param sig_ac=1
 
 .control
 set num_threads=1

@@ -13,8 +13,8 @@ noise v(outp,outn) vsigp dec 50 100 10k 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
 
-* largest contributors, integrated over 100 Hz to 10 kHz
+* each device's integrated contribution, for the shares
 setplot noise2
-print onoise_total
+print all > noise_parts.txt
 .endc
 .end

@@ -41,24 +41,24 @@ foreach level 0 0.1 -0.1
   alterparam sig_dc = $level
   reset
   foreach loop bias a1 b1 a2 b2
-    alter @vb_$loop[acmag] = 1
-    alter @ib_$loop[acmag] = 0
+    alter @vb_{$loop}[acmag] = 1
+    alter @ib_{$loop}[acmag] = 0
     ac dec 20 100 100meg
-    let vx = v(x$loop)
-    let vy = v(y$loop)
+    let vx = v(x{$loop})
+    let vy = v(y{$loop})
     let tv = -vx/vy
     set voltage_plot = $curplot
-    alter @vb_$loop[acmag] = 0
-    alter @ib_$loop[acmag] = 1
+    alter @vb_{$loop}[acmag] = 0
+    alter @ib_{$loop}[acmag] = 1
     ac dec 20 100 100meg
-    let i_f = -i(vb_$loop)
+    let i_f = -i(vb_{$loop})
     let i_r = 1 - i_f
     let ti = i_r/i_f
     let tv = {$voltage_plot}.tv
     let t = (tv*ti - 1)/(tv + ti + 2)
-    alter @ib_$loop[acmag] = 0
+    alter @ib_{$loop}[acmag] = 0
     if $level eq 0
-      set tag = $loop
+      set tag = {$loop}
     else
       if $level gt 0
         set tag = {$loop}_peak_p
@@ -66,7 +66,7 @@ foreach level 0 0.1 -0.1
         set tag = {$loop}_peak_n
       end
     end
-    wrdata loop_$tag.dat t
+    wrdata loop_{$tag}.dat t
   end
 end
 .endc

@@ -5,8 +5,8 @@
 .include cells/nipaf.spice
 
 * PD falls at 10 us, 3 ms to settle, then 10 periods for the FFT
-.param sig_amp=0.1 pd_hi={vdd} pd_t=10u
 .include benches/drive.inc
+.param sig_amp=0.1 pd_hi={vdd} pd_t=10u
 
 .control
 set num_threads=1

@@ -5,8 +5,8 @@
 .include cells/nipaf.spice
 
 * powered down from the start, PD falls at 0.2 ms
-.param sig_amp=0.1 pd_hi={vdd} pd_t=0.2m
 .include benches/drive.inc
+.param sig_amp=0.1 pd_hi={vdd} pd_t=0.2m
 
 .control
 set num_threads=1

@@ -4,5 +4,5 @@
 
 .subckt nipaf VDD VSS INP INN OUTP OUTN VCM PD
 xcore VDD VSS INP INN OUTP OUTN VCM PD
-+     VBP VBP VCNA1 VCNA1 VCNB1 VCNB1 VCNA2 VCNA2 VCNB2 VCNB2 nipaf_core
++     VBL VBL VCNA1 VCNA1 VCNB1 VCNB1 VCNA2 VCNA2 VCNB2 VCNB2 nipaf_core
 .ends nipaf

@@ -9,27 +9,27 @@
 
 * units
 * input unit 1 + 1/A with A = 12, plus 1 % for the CMFB offset, restores the passband gain lost to finite node gain
-xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.081
+xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.030
 xfb   VDDA VSS OUTN OUTP AP   AN   VBP VGA nipaf_gm
 xint  VDDA VSS AP   AN   OUTP OUTN VBP VGB nipaf_gm size=2
 xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
 
 * common-mode feedback
 xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb
-xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb
+xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=70.5
 
-* node A, 171.2 pF per side
+* node A, 172.4 pF per side
 * floating halves with opposite bottom plates, grounded share a third
-xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=118.0 l=118.0
-xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=118.0 l=118.0
-xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=168.9 l=168.9
-xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=168.9 l=168.9
+xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=118.4 l=118.4
+xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=118.4 l=118.4
+xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=169.5 l=169.5
+xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=169.5 l=169.5
 
-* node B, 31.5 pF per side
-xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=41.0 l=41.0
-xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=41.0 l=41.0
-xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=72.4 l=72.4
-xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=72.4 l=72.4
+* node B, 30.8 pF per side
+xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=40.4 l=40.4
+xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=40.4 l=40.4
+xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=71.7 l=71.7
+xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=71.7 l=71.7
 
 * bottom plates and wiring (estimate)
 * 2 % of each floating half to substrate, 50 fF of routing per node

@@ -9,27 +9,27 @@
 
 * units
 * input unit 1 + 1/A with A = 12, plus 1 % for the CMFB offset, restores the passband gain lost to finite node gain
-xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.053
+xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.044
 xfb   VDDA VSS OUTN OUTP AP   AN   VBP VGA nipaf_gm
 xint  VDDA VSS AP   AN   OUTP OUTN VBP VGB nipaf_gm size=2
 xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
 
 * common-mode feedback
 xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb
-xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb
+xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=70.5
 
-* node A, 63.8 pF per side
+* node A, 65.5 pF per side
 * floating halves with opposite bottom plates, grounded share a third
-xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=103.1 l=103.1
-xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=103.1 l=103.1
+xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=71.6 l=71.6
+xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=71.6 l=71.6
+xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=104.5 l=104.5
+xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=104.5 l=104.5
 
-* node B, 82.7 pF per side
-xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3
-xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3
-xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=117.4 l=117.4
-xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=117.4 l=117.4
+* node B, 80.1 pF per side
+xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=74.9 l=74.9
+xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=74.9 l=74.9
+xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=115.6 l=115.6
+xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=115.6 l=115.6
 
 * bottom plates and wiring (estimate)
 * 2 % of each floating half to substrate, 50 fF of routing per node

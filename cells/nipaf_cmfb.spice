@@ -6,7 +6,7 @@
 * 1.46 times larger with its wells on VCM, leaves 0.28 uA in the VCN diode at
 * balance, and each unit load mirrors that diode twice.
 
-.subckt nipaf_cmfb VDDA VSS OUTP OUTN VCM VBP VCN
+.subckt nipaf_cmfb VDDA VSS OUTP OUTN VCM VBP VCN wref=73
 
 * sense pair
 * W/L 50/8: half a unit at the unit's density, gmb 1.5 uS each at 0.28 uA (tables, tt)
@@ -16,12 +16,13 @@ xms2 SUM VBP VDDA OUTN sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=5
 + ad=25 as=25 pd=55 ps=55
 
 * reference pair
-* W/L 73/8: the ratio that centres the node common mode on VCM at tt, and
-* leaves the VCN diode 0.28 uA
-xmr1 VCN VBP VDDA VCM sky130_fd_pr__pfet_01v8_lvt w=73 l=8 nf=5
-+ ad=36.5 as=36.5 pd=78 ps=78
-xmr2 VCN VBP VDDA VCM sky130_fd_pr__pfet_01v8_lvt w=73 l=8 nf=5
-+ ad=36.5 as=36.5 pd=78 ps=78
+* W/L 73/8 by default: the ratio that centres node A on VCM at tt and leaves
+* the VCN diode 0.28 uA. Node B takes wref 70.5, because its damping unit
+* and doubled integrating unit sit it 10 mV lower with the same ratio.
+xmr1 VCN VBP VDDA VCM sky130_fd_pr__pfet_01v8_lvt w={wref} l=8 nf=5
++ ad={wref/2} as={wref/2} pd={wref+5} ps={wref+5}
+xmr2 VCN VBP VDDA VCM sky130_fd_pr__pfet_01v8_lvt w={wref} l=8 nf=5
++ ad={wref/2} as={wref/2} pd={wref+5} ps={wref+5}
 
 * sense current mirror
 * W/L 2/8 lvt at 0.57 uA: gm 5 uS, pole at SUM near 5 MHz

@@ -1,17 +1,17 @@
 * ----------------------------------------------------------------------------
 * nipaf_core.spice  NIPAF filter core with its loop-break pins
 * ----------------------------------------------------------------------------
-* nipaf joins each pair (VBPO-VBP, VCNA1-VGA1, VCNB1-VGB1, VCNA2-VGA2,
+* nipaf joins each pair (VBPO-VBL, VCNA1-VGA1, VCNB1-VGB1, VCNA2-VGA2,
 * VCNB2-VGB2). The stability testbench instantiates this cell instead and
 * breaks one pair at a time.
 
 .subckt nipaf_core VDD VSS INP INN OUTP OUTN VCM PD
-+ VBPO VBP VCNA1 VGA1 VCNB1 VGB1 VCNA2 VGA2 VCNB2 VGB2
++ VBPO VBL VCNA1 VGA1 VCNB1 VGB1 VCNA2 VGA2 VCNB2 VGB2
 
 * power-down, bias and reference
 xpd   VDD VSS PD PDB VDDA VBP VCM VNB VCNA1 VCNB1 VCNA2 VCNB2
 +     A1P A1N B1P B1N A2P A2N OUTP OUTN nipaf_pd
-xbias VDDA VSS PDB VCM VBPO VBP VNB nipaf_bias
+xbias VDDA VSS PDB VBPO VBL VBP VNB nipaf_bias
 xvcm  VDDA VSS VNB VCM nipaf_vcm
 
 * biquads

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -234,7 +235,10 @@ def phase_margin(f, T):
     """Least phase margin over every unity crossing of |T|, in degrees.
 
     T is the return ratio (closed loop 1/(1 + T)). The phase is unwrapped
-    from the lowest frequency, where it is taken in (-180, 180]. Returns the
+    from the lowest frequency, and each margin 180 + phase is folded into
+    (-180, 180]. A loop whose return ratio starts near -180 degrees (a common-
+    mode loop around an inner positive loop) may come out at +180 or -180 at
+    the first point, and the fold gives the same margin for both. Returns the
     margin and the crossover frequency of the worst crossing.
     """
     f = np.asarray(f, dtype=float)
@@ -258,7 +262,8 @@ def phase_margin(f, T):
         share = g1 / (g1 - g2)
         crossing = logf[i] + share * (logf[i + 1] - logf[i])
         angle = phase[i] + share * (phase[i + 1] - phase[i])
-        margins.append((180 + angle, math.exp(crossing)))
+        margin = (180 + angle + 180) % 360 - 180
+        margins.append((margin, math.exp(crossing)))
 
     if not margins:
         raise MeasureError(f"|T| never crosses 1 ({np.abs(T).min():.3g} to "
@@ -355,6 +360,52 @@ def ripple_rejection_db(t, v, step):
 # ----------------------------------------------------------------------------
 # Post-script support
 # ----------------------------------------------------------------------------
+
+
+NOISE_GROUPS = (
+    ("pairs", re.compile(r"\.x(in|fb|int|damp)\.xm[12]\.")),
+    ("loads", re.compile(r"\.x(in|fb|int|damp)\.xm[34]\.")),
+    ("cmfb",  re.compile(r"\.xcm[ab]\.")),
+    ("bias",  re.compile(r"\.(xbias|xvcm)\.")),
+    ("source", re.compile(r"_rsrc[pn]$")),
+)
+
+
+def noise_shares(path):
+    """Share of the integrated output noise power of each device group, in %.
+
+    Reads the noise2 summary that ngspice prints (name = value, rms volts),
+    takes each device's total (the lines without a per-mechanism suffix) and
+    adds powers per group. Whatever matches no group is counted as other.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    total = None
+    power = {name: 0.0 for name, _ in NOISE_GROUPS}
+    power["other"] = 0.0
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {text!r}") from None
+        if name == "onoise_total":
+            total = value
+            continue
+        device = re.match(r"^onoise_total\.m\..*\.msky130_fd_pr__\w+$", name)
+        resistor = re.match(r"^onoise_total_r\S*$", name) and not name.endswith(("_thermal", "_1overf"))
+        if not (device or resistor):
+            continue
+        group = next((g for g, pattern in NOISE_GROUPS if pattern.search(name)), "other")
+        power[group] += value ** 2
+    if total is None or total <= 0:
+        raise MeasureError(f"{path}: no onoise_total line")
+    return {group: 100 * p / total ** 2 for group, p in power.items()}
+
 
 def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")

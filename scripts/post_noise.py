@@ -14,7 +14,12 @@ def measure_noise():
 
     # onoise_spectrum is a real vector, so wrdata writes (f, density) pairs
     f, (density,) = measure.read_wrdata(folder / "noise.dat", count=1)
-    return {"vn_uvrms": 1e6 * measure.integrate_noise(f, density, F_LO, F_HI)}
+    figures = {"vn_uvrms": 1e6 * measure.integrate_noise(f, density, F_LO, F_HI)}
+
+    # shares of the noise power, from the deck's noise2 summary
+    for group, share in measure.noise_shares(folder / "noise_parts.txt").items():
+        figures[f"noise_{group}_pct"] = share
+    return figures
 
 
 if __name__ == "__main__":

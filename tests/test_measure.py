@@ -335,6 +335,20 @@ def test_phase_margin_worst_of_two_crossings(phases, worst_crossover):
     assert crossover == pytest.approx(worst_crossover, rel=1e-3)
 
 
+@pytest.mark.parametrize("first_imag", [1e-12, -1e-12])
+def test_phase_margin_starting_at_minus_180(first_imag):
+    # -25/(1 - jf/f1) starts on the negative real axis and crosses unity at
+    # 25 f1 with a phase of 180 + atan(25) degrees, so the margin is
+    # atan(25) whichever side of the axis the first point falls.
+    f = np.logspace(0, 6, 301)
+    gain = -25 / (1 - 1j * f / 100)
+    gain[0] = gain[0].real + 1j * first_imag
+    margin, crossover = measure.phase_margin(f, gain)
+    assert margin == pytest.approx(math.degrees(math.atan(25 * math.sqrt(1 - 1 / 625))),
+                                   abs=0.2)
+    assert crossover == pytest.approx(100 * math.sqrt(624), rel=5e-3)
+
+
 def test_phase_margin_no_crossing():
     f = np.logspace(0, 6, 61)
     with pytest.raises(MeasureError, match="never crosses 1"):
@@ -473,17 +487,57 @@ def test_post_ac_without_run_dir():
     assert_fails(result, "SIGNOFF_DIR is not set")
 
 
+NOISE_PARTS = """\
+onoise_total = 5.0e-05
+onoise_total.m.xdut.xcore.xbq1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt = 3.0e-05
+onoise_total.m.xdut.xcore.xbq1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf = 2.9e-05
+onoise_total.m.xdut.xcore.xbq2.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt = 4.0e-05
+onoise_total.m.xdut.xcore.xbq2.xfb.xm4.msky130_fd_pr__nfet_01v8_lvt.id = 3.9e-05
+onoise_total_rsrcp = 0.0
+onoise_total_rsrcp_thermal = 0.0
+"""
+
+
+def write_noise_parts(folder, text=NOISE_PARTS):
+    (folder / "noise_parts.txt").write_text(text)
+
+
 def test_post_noise(tmp_path):
     f = np.logspace(1, 5, 41)
     write_wrdata(tmp_path / "noise.dat", f, np.full(len(f), 1e-6))
+    write_noise_parts(tmp_path)
     result, figures = run_post("post_noise.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["vn_uvrms"] == pytest.approx(math.sqrt(9900), rel=1e-5)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_shares_known_split(tmp_path, order):
+    # 30 uV of pair noise and 40 uV of load noise in a 50 uV total: 36 % and
+    # 64 % of the power, whichever order the lines come in
+    head, *lines = NOISE_PARTS.splitlines()
+    write_noise_parts(tmp_path, "\n".join([head] + lines[::order]) + "\n")
+    shares = measure.noise_shares(tmp_path / "noise_parts.txt")
+    assert shares["pairs"] == pytest.approx(36, abs=1e-9)
+    assert shares["loads"] == pytest.approx(64, abs=1e-9)
+    assert shares["cmfb"] == 0 and shares["source"] == 0 and shares["other"] == 0
+
+
+def test_noise_shares_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.noise_shares(tmp_path / "noise_parts.txt")
+    write_noise_parts(tmp_path, NOISE_PARTS.replace("4.0e-05", "4.0e-0x"))
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.noise_shares(tmp_path / "noise_parts.txt")
+    write_noise_parts(tmp_path, NOISE_PARTS.replace("onoise_total = 5.0e-05\n", ""))
+    with pytest.raises(MeasureError, match="no onoise_total"):
+        measure.noise_shares(tmp_path / "noise_parts.txt")
+
+
 def test_post_noise_garbled(tmp_path):
     f = np.logspace(1, 5, 41)
     write_wrdata(tmp_path / "noise.dat", f, np.full(len(f), 1e-6 + 0j))
+    write_noise_parts(tmp_path)
     result, _ = run_post("post_noise.py", tmp_path)
     assert_fails(result, "do not form")
 
