@@ -6,7 +6,7 @@
 .param vin_ac=1 vout_ac=0
 vdd VDDA VSS {vdd}
 vss VSS 0 0
-xbias VDDA VSS VDDA VCM VBP VBP VNB nipaf_bias
+xbias VDDA VSS VDDA VBL VBL VBP VNB nipaf_bias
 xvcm  VDDA VSS VNB VCM nipaf_vcm
 xcm   VDDA VSS HOLDP HOLDN VCM VBP VCN nipaf_cmfb
 
@@ -23,8 +23,8 @@ vop HOLDP OUTP dc 0 ac {vout_ac}
 von HOLDN OUTN dc 0 ac {vout_ac}
 xdut VDDA VSS INP INN OUTP OUTN VBP VCN nipaf_gm
 
-* differential output current as a voltage, 1 V per A
-bdiff IDIFF VSS v = i(vop) - i(von)
+* differential current into OUTP and out of OUTN, 1 V per A
+bdiff IDIFF VSS v = i(von) - i(vop)
 
 .control
 set num_threads=1
@@ -54,11 +54,14 @@ alterparam vin_ac = 1
 alterparam vout_ac = 0
 reset
 noise v(idiff) vinp lin 2 1k 10k
-setplot noise1
+setplot previous
 let in_pa = 1e12*onoise_spectrum
 let vn_nv = 1e9*inoise_spectrum
-echo "in_1k_pa = $&in_pa[0]"
-echo "vn_1k_nv = $&vn_nv[0]"
-echo "vn_10k_nv = $&vn_nv[1]"
+let in_1k_pa = in_pa[0]
+let vn_1k_nv = vn_nv[0]
+let vn_10k_nv = vn_nv[1]
+echo "in_1k_pa = $&in_1k_pa"
+echo "vn_1k_nv = $&vn_1k_nv"
+echo "vn_10k_nv = $&vn_10k_nv"
 .endc
 .end
