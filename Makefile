@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/nipaf.toml
 BENCHES := ac noise thd psrr wake power pd stability startup junction ripple
 
-.PHONY: all deps tables bench check test signoff clean
+.PHONY: all deps tables bench datasheet check test signoff clean
 
 all: check
 
@@ -27,6 +27,10 @@ bench: deps
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; \
 	done
 	@cat build/signoff/nipaf.sim.*/spec/table.md
+
+# datasheet curves, from the runs of the last make signoff
+datasheet: deps
+	$(PYTHON) scripts/plots.py
 
 test: deps
 	$(PYTHON) -m pytest -q tests

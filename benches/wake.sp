@@ -19,7 +19,7 @@ let ipeak_ua = 1e6*vecmax(isupply)
 echo "ipeak_ua = $&ipeak_ua"
 let vdda = v(xdut.xcore.vdda)
 let vfwd_max = -1
-foreach node inp inn xdut.xcore.a1p xdut.xcore.a1n xdut.xcore.b1p xdut.xcore.b1n xdut.xcore.a2p xdut.xcore.a2n outp outn vcm
+foreach node inp inn xdut.xcore.a1p xdut.xcore.a1n xdut.xcore.b1p xdut.xcore.b1n xdut.xcore.a2p xdut.xcore.a2n outp outn vcm xdut.xcore.xbias.w1 xdut.xcore.xbias.w2
   let vfwd = vecmax((vdda - v($node))*awake)
   if vfwd gt vfwd_max
     let vfwd_max = vfwd

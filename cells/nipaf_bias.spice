@@ -7,11 +7,11 @@
 * ----------------------------------------------------------------------------
 * Replicas
 * ----------------------------------------------------------------------------
-* 1x at the units' gate, well and drain voltages
+* 1x at the units' density, well and drain voltages; W/L 100/8 as the unit
 xm1   d1    VBL   VDDA W1  sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
 + ad=50 as=50 pd=110 ps=110
 
-* 2x as two copies of the 1x, well I*R_B above VCM
+* 2x as two copies of the 1x, well I*R_B above W1
 xm2a  d2    VBL   VDDA w2   sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
 + ad=50 as=50 pd=110 ps=110
 xm2b  d2    VBL   VDDA w2   sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
@@ -20,8 +20,9 @@ xm2b  d2    VBL   VDDA w2   sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
 * ----------------------------------------------------------------------------
 * Drain servo
 * ----------------------------------------------------------------------------
-* xmcx drops the string current one V_SG below VCM, so the equal cascodes
-* hold d1 and d2 at VCM, the units' drain voltage
+* xmcx drops the string current one V_SG below W1, so the equal cascodes
+* hold d1 and d2 at W1, the units' drain voltage. W/L 80/1 keeps all three
+* in weak inversion at I, where their V_SG match within a millivolt.
 xmcx  vc    vc    W1  W1  sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8
 + ad=40 as=40 pd=88 ps=88
 xmc1  x1    vc    d1   W1  sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8
@@ -88,7 +89,8 @@ xmn3d vc    VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=1
 * Current comparator
 * ----------------------------------------------------------------------------
 * I1/4 is sourced into VBPO and I2/4 sunk from it. VBPO is the only
-* high-impedance node, so the 40 pF gate load on VBP is the dominant pole.
+* high-impedance node, so the 40 pF MIM on VBL is the dominant pole.
+* The PMOS mirror is W/L 24/12 for area, since its offset reaches gmb.
 xmo1  pmir  x1    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=17 ps=17
 xmpd  pmir  pmir  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=12 as=12 pd=25 ps=25
 xmpo  VBPO  pmir  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=12 as=12 pd=25 ps=25
@@ -99,7 +101,7 @@ xmsw  VBPO  rel   sink VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=5 as=5 pd
 * Overcurrent release
 * ----------------------------------------------------------------------------
 * Above about 3x the nominal current the replicas leave weak inversion, the
-* 2x wins and the loop has a second stable state with VBP near VSS and VCM
+* 2x wins and the loop has a second stable state with VBL near VSS and W1
 * collapsed. A tenth-size replica into 2.3 MOhm lifts det to the NMOS
 * threshold there, and rel opens the comparator sink until the current is
 * back in range. det sits near 0.13 V in normal operation.
@@ -112,7 +114,7 @@ xmrl  rel   VSS   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.21 as=0.21 
 * Start-up
 * ----------------------------------------------------------------------------
 * The pull-up runs from PDB, so the branch is dead in power-down. kick pulls
-* VBP down and frees the cascode gate, which floats up to VCM with the loop
+* VBPO down and frees the cascode gate, which floats up to W1 with the loop
 * off and blocks the replicas. One VNB unit outweighs the pull-up once the
 * loop carries a fraction of its current. xms1 is kept weak so that wake-up
 * does not overshoot far past the nominal current.

@@ -8,7 +8,11 @@
 .subckt nipaf_bq2 VDDA VSS INP INN OUTP OUTN AP AN VBP VCM VCNA VCNB VGA VGB
 
 * units
-* input unit 1 + 1/A with A = 12, plus 1 % for the CMFB offset, restores the passband gain lost to finite node gain
+* The input unit's size restores the DC gain lost to finite node gain and to
+* the common-mode offsets between the section's input and node B (measured).
+* The integrating unit is doubled so that node A swings half the output,
+* which halves the drain-term distortion that node A passes to the output.
+* With the damping unit on node B, w0 = G sqrt(2/(C_A C_B)) and Q = sqrt(2 C_B/C_A).
 xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.044
 xfb   VDDA VSS OUTN OUTP AP   AN   VBP VGA nipaf_gm
 xint  VDDA VSS AP   AN   OUTP OUTN VBP VGB nipaf_gm size=2
@@ -16,10 +20,12 @@ xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
 
 * common-mode feedback
 xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb
+* node B sits 10 mV low with the default reference width
 xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=70.5
 
 * node A, 65.5 pF per side
-* floating halves with opposite bottom plates, grounded share a third
+* floating halves with opposite bottom plates, grounded share a third,
+* centred on 9.55 kHz at tt by a fit of the section's response
 xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=71.6 l=71.6
 xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=71.6 l=71.6
 xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=104.5 l=104.5

@@ -1,0 +1,151 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  design failures met on NIPAF, causes and fixes
+.. ----------------------------------------------------------------------------
+
+NIPAF design notes
+==================
+
+Each note records a failure that a simulation showed while the first cut of
+the filter was built, its cause and the fix that is now in the cells. Figures
+are schematic figures from ngspice runs at the typical corner unless stated.
+
+1. Filter core
+--------------
+
+1.1 Biquad Q inverted
+   The first biquads, sized with Q = sqrt(C_A/C_B), came out with Q 1.45 in
+   the low-Q section and 0.72 in the high-Q section. With the damping unit on
+   node B (the output) the section has Q = sqrt(C_B/C_A). The node
+   capacitances were swapped and then centred with a second-order fit of each
+   section's response (f0 and Q of both sections within 0.2 %).
+
+1.2 Cutoff moved by the bias rework
+   After the unit gate line was moved to a diode copy (note 2.1) and VCM was
+   split from the replica well (note 2.2), the typical cutoff moved from
+   9.57 kHz to 9.98 kHz and then back, because the units' wells sat 7 mV away
+   from the replica well. The capacitors were re-centred on 9.55 kHz after
+   each change. The cutoff tracks the offset between VCM and the replica well
+   W1 by about 0.6 % per millivolt, so that offset is reported by the bias
+   bench (w1_err_mv).
+
+1.3 Passband gain set by common-mode offsets
+   The input unit's wells sit at the driving stage's level and the feedback
+   unit's wells at the section output. A 10 mV difference between the two
+   common modes changes the section's DC gain by 5 %, so the input scale
+   1 + 1/A could not be taken from the node gain alone. The input units carry
+   the measured scale (1.030 and 1.044) that puts each section's DC gain
+   within 0.5 % of unity at tt.
+
+1.4 Node B common mode 10 mV low
+   With the same CMFB ratio on both nodes, node B (integrating unit of twice
+   the size and the damping unit) settled 10 mV below VCM, which pushed the
+   largest well forward bias at ss and 70 C to 200.4 mV. nipaf_cmfb takes the
+   reference width as a parameter and node B uses 70.5 um instead of 73 um.
+
+2. Bias and reference
+---------------------
+
+2.1 Bias loop oscillated in the whole filter
+   The fixed-gmb loop met 60 degrees on its own bench, but the whole filter
+   left its operating point within 0.1 ms and settled into a large
+   oscillation of VBP and VCM (wake bench: 327 mV common-mode error, THD
+   bench: 18 mVpp output). The units' and CMFB gates put about 60 pF on the
+   loop node whose far plates are the wells. The wells follow VCM, and VCM
+   moves about three times as far as the loop node (V_FB times gm/ID), so
+   this load is a negative capacitance on the loop node. A 200 pF MIM on VBP
+   only cured it at tt. The fix gives the units their own gate line: the loop
+   drives only the replicas (VBL, with 40 pF of MIM), and VBP comes from a
+   diode-connected copy of the 1x replica fed by four VNB units. The stability
+   bench then shows 71 to 75 degrees for the bias loop at the three corners.
+
+2.2 Replica well and VCM shared one node
+   The bias string ended on VCM, so every well on VCM (the CMFB reference
+   pairs) loaded the loop's resistor node. The string now ends on an internal
+   node W1, and nipaf_vcm copies the drop onto VCM. Its sink sits at VCM and
+   the string's at the cascode gate, and the lvt copies gain 13 % of current
+   per volt of drain voltage, so with twice the string's units VCM sat 7 mV
+   below W1. nipaf_vcm has two units fewer than twice the string, which
+   leaves W1 - VCM at +1.4 mV (tt), +6.1 mV (slow) and -3.0 mV (fast).
+
+2.3 Second stable state and start-up (bias block bench)
+   Above about three times the nominal current the replicas leave weak
+   inversion, the 2x replica wins and the loop has a second stable state with
+   VBP near VSS. The operating-point solver landed there at slow and fast. A
+   tenth-size replica into 2.3 MOhm now opens the comparator sink above that
+   current. The start-up branch also has to pull the cascode gate, which
+   floats up with the loop off and blocks the replicas at the slow corner.
+
+2.4 V_FB window
+   V_FB follows n/(n-1) U_T through a resistor ratio and spreads about +/-8 %
+   over the corners, so no ratio fits 170 mV to 190 mV. It is centred where
+   the junction row at 70 C keeps margin (181.7 mV at tt, 176.8 mV at slow,
+   194.3 mV at fast).
+
+3. Distortion
+-------------
+
+3.1 Drain term
+   With the plan's unit (W/L 100/8) and V_FB 0.18 V the first filter gave
+   THD -36 dB at tt and -30 dB at fast. Holding the node common mode with an
+   ideal CMFB still gave -39 dB, and moving V_FB by 20 mV moved THD by 5 dB at
+   constant density, so the drain term (V_SD down to 5 U_T at each peak)
+   dominates, not the bulk term. An error current at node A reaches the
+   output through 1/G, while one at node B is divided by s C_A / G. The
+   integrating unit is now twice the size (size 2), so node A swings half the
+   output. This gave -42 dB at tt with ideal bias and kept the plan's unit.
+
+3.2 A moderate-density unit looked better and was not
+   A W/L 50/8 unit gave 7 dB less distortion at first, because its CMFB
+   ratio left the nodes 20 mV below VCM and so added V_SD. With the common
+   mode centred the same unit was 5 dB worse than W/L 100/8, and it was
+   dropped. Comparisons of distortion are made with the node common mode
+   checked against VCM.
+
+3.3 Common-mode ripple from the bulk sense (unmet at slow)
+   The CMFB senses with a bulk-driven pair at the units' own density, so the
+   loop holds the sum of two exponentials constant and the node common mode
+   rises by ln(cosh(k v/2))/k at each peak (3 mV at twice the tone frequency
+   at slow). That modulates every unit's gain and turns its sinh into a tanh.
+   THD is -40.7 dB (tt), -39.7 dB (slow) and -41.2 dB (fast). Two attempts on
+   it did not help and are not kept. An integrating unit three times the
+   size gave -39.8 dB at slow. A sense pair at twenty times the density on
+   its own gate bias (W/L 8/16, a diode-generated gate) gave -36.5 dB at slow,
+   because its different balance shifted every node common mode and the
+   section gains. A sense with about a third of the units' bulk gain would
+   cancel the cubic term, if its reference pair is built at the same density
+   and the node common mode is checked against VCM. It has not been built.
+
+4. Benches and measurement
+--------------------------
+
+4.1 Deck parameters overridden by the fixture
+   benches/drive.inc set its own defaults with .param, and ngspice keeps the
+   last definition, so the ac bench ran with no AC input and wrote zeros. The
+   decks now give their values after the include.
+
+4.2 Loop names in the stability deck
+   alter @vb_$loop[acmag] was read as an index into the list variable loop,
+   so no source was altered and the first division by v(Y) failed. The
+   variable is now written {$loop}.
+
+4.3 Phase margin of the common-mode loops
+   A CMFB loop around the positive common-mode loop through the two nodes
+   starts near -180 degrees, and whether the first point came out at +180 or
+   -180 decided whether the unwrapped margin read 81 or -248 degrees. The
+   margin of each crossing is now folded into (-180, 180], and a test holds
+   both cases.
+
+4.4 Interpolation of the -3 dB point and of transient records
+   Straight-line interpolation read an ideal Butterworth 0.66 % low at 20
+   points a decade (0.23 dB of false shape error at 2 fc), so f3db solves a
+   local cubic in log f. A cubic spline rang where two time points lie close
+   together and gave -35 dB THD on a pure sine, so thd_db resamples with an
+   Akima interpolant. Fits and means weight each sample by its time step.
+
+4.5 Power-down leakage figures
+   Leakage currents rang by about 2 pA with the default integration method
+   and gave a negative header current at slow, so the power-down block bench
+   runs with method=gear. The released-switch leakage is measured directly on
+   a copy with VDDA held at VDD, not as the difference of two 25 uA currents.
+   pfet_01v8_hvt at W 0.42 um with L 0.5 or 0.6 um has no valid model at ss,
+   so those sizes are not used.
