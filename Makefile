@@ -26,7 +26,7 @@ bench: deps
 	@for b in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; \
 	done
-	@cat build/signoff/nipaf.sim.*/spec/table.md
+	@awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/nipaf.sim.*/spec/table.md
 
 # datasheet curves, from the runs of the last make signoff
 datasheet: deps
