@@ -4,12 +4,27 @@
 .include cells/nipaf_core.spice
 .include cells/nipaf.spice
 
-* PD falls at 10 us, 3 ms to settle, then 10 periods for the FFT
+* The input is set from the 1 kHz gain, taken with PD low, so that the output
+* is 200 mVpp differential. In the transient PD then falls at 10 us, with
+* 3 ms to settle and 10 periods for the FFT.
 .include benches/drive.inc
-.param sig_amp=0.1 pd_hi={vdd} pd_t=10u
+.param sig_ac=1 sig_amp=0.1 pd_hi=0 pd_t=10u
 
 .control
 set num_threads=1
+op
+let vsup = v(vdd)
+set supply = "$&vsup"
+ac lin 1 1k 1k
+let gain_1k = mag(v(outp,outn))
+if gain_1k le 0
+  echo "error: no output at 1 kHz"
+  quit 1
+end
+let amp = 0.1/gain_1k
+alterparam sig_amp = $&amp
+alterparam pd_hi = $supply
+reset
 tran 1u 13m 0 1u
 
 * least source-drain voltage of any unit once settled

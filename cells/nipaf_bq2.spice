@@ -13,27 +13,27 @@
 * The integrating unit is doubled so that node A swings half the output,
 * which halves the drain-term distortion that node A passes to the output.
 * With the damping unit on node B, w0 = G sqrt(2/(C_A C_B)) and Q = sqrt(2 C_B/C_A).
-xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.044
+xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.046
 xfb   VDDA VSS OUTN OUTP AP   AN   VBP VGA nipaf_gm
 xint  VDDA VSS AP   AN   OUTP OUTN VBP VGB nipaf_gm size=2
 xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
 
 * common-mode feedback
 xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb
-* node B sits 10 mV low with the default reference width
-xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=70.5
+* node B takes a narrower reference, see nipaf_cmfb
+xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=126
 
-* node A, 65.5 pF per side
+* node A, 64.8 pF per side
 * floating halves with opposite bottom plates, grounded share a third,
 * centred on 9.55 kHz at tt by a fit of the section's response
-xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=71.6 l=71.6
-xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=71.6 l=71.6
-xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=104.5 l=104.5
-xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=104.5 l=104.5
+xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=71.1 l=71.1
+xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=71.1 l=71.1
+xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=103.9 l=103.9
+xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=103.9 l=103.9
 
-* node B, 80.1 pF per side
-xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=74.9 l=74.9
-xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=74.9 l=74.9
+* node B, 80.2 pF per side
+xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=75.0 l=75.0
+xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=75.0 l=75.0
 xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=115.6 l=115.6
 xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=115.6 l=115.6
 

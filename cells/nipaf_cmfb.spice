@@ -1,28 +1,37 @@
 * ----------------------------------------------------------------------------
 * nipaf_cmfb.spice  bulk-sensing common-mode feedback amplifier
 * ----------------------------------------------------------------------------
-* The node pair drives the wells of a half-size unit pair, so the sense is as
-* linear as the units themselves over +/-50 mV per side. The reference pair,
-* 1.46 times larger with its wells on VCM, leaves 0.28 uA in the VCN diode at
-* balance, and each unit load mirrors that diode twice.
+* The node pair drives the wells of a source-degenerated pair. The loop holds
+* the pair's summed current, so the node common mode follows the even-order
+* term of that sum at every peak of the signal, and the units' gain follows
+* the common mode. Degeneration of sqrt(3) (33 mV across each source
+* resistor) leaves the sense a third of the units' bulk gain per unit of
+* current, where that term cancels the units' own cubic term.
 
-.subckt nipaf_cmfb VDDA VSS OUTP OUTN VCM VBP VCN wref=73
+.subckt nipaf_cmfb VDDA VSS OUTP OUTN VCM VBP VCN wref=128
 
 * sense pair
-* W/L 50/8: half a unit at the unit's density, gmb 1.5 uS each at 0.28 uA (tables, tt)
-xms1 SUM VBP VDDA OUTP sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=5
-+ ad=25 as=25 pd=55 ps=55
-xms2 SUM VBP VDDA OUTN sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=5
-+ ad=25 as=25 pd=55 ps=55
+* W/L 100/8 with 33 mV of degeneration: 0.28 uA each, the unit's device at
+* half its current once the source sits 33 mV below VDDA (tables, tt)
+xms1 SUM VBP S1 OUTP sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
++ ad=50 as=50 pd=110 ps=110
+xms2 SUM VBP S2 OUTN sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
++ ad=50 as=50 pd=110 ps=110
+* 118 kOhm: 33 mV at 0.28 uA, degeneration 1 + (gm + gmb) R = 1.73
+xrs1 VDDA S1 VSS sky130_fd_pr__res_high_po w=0.35 l=118
+xrs2 VDDA S2 VSS sky130_fd_pr__res_high_po w=0.35 l=118
 
 * reference pair
-* W/L 73/8 by default: the ratio that centres node A on VCM at tt and leaves
-* the VCN diode 0.28 uA. Node B takes wref 70.5, because its damping unit
-* and doubled integrating unit sit it 10 mV lower with the same ratio.
-xmr1 VCN VBP VDDA VCM sky130_fd_pr__pfet_01v8_lvt w={wref} l=8 nf=5
-+ ad={wref/2} as={wref/2} pd={wref+5} ps={wref+5}
-xmr2 VCN VBP VDDA VCM sky130_fd_pr__pfet_01v8_lvt w={wref} l=8 nf=5
-+ ad={wref/2} as={wref/2} pd={wref+5} ps={wref+5}
+* 13 fingers against the sense pair's 10, wells on VCM, leave the VCN diode
+* 0.17 uA. wref centres the node on VCM (128 um on node A, 126 um on node B,
+* whose doubled integrating unit and damping unit sit it lower), and the
+* resistor scales with it so that the drop matches.
+xmr1 VCN VBP S3 VCM sky130_fd_pr__pfet_01v8_lvt w={wref} l=8 nf=13
++ ad={wref/2} as={wref/2} pd={wref+13} ps={wref+13}
+xmr2 VCN VBP S4 VCM sky130_fd_pr__pfet_01v8_lvt w={wref} l=8 nf=13
++ ad={wref/2} as={wref/2} pd={wref+13} ps={wref+13}
+xrr1 VDDA S3 VSS sky130_fd_pr__res_high_po w=0.35 l={11800/wref}
+xrr2 VDDA S4 VSS sky130_fd_pr__res_high_po w=0.35 l={11800/wref}
 
 * sense current mirror
 * W/L 2/8 lvt at 0.57 uA: gm 5 uS, pole at SUM near 5 MHz
@@ -32,8 +41,9 @@ xmm VCN SUM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8
 + ad=1 as=1 pd=4 ps=4
 
 * VCN diode
-* W/L 0.5/8: half a unit load, so each load sinks twice the diode current
-xmv VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8
+* W/L 0.5/15: a quarter of a unit load's W/L, so each load sinks 3.8 times
+* the diode current
+xmv VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=15
 + ad=0.25 as=0.25 pd=1.5 ps=1.5
 
 * wiring loads (estimate)
