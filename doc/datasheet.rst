@@ -83,49 +83,49 @@ least of 30 fixed-seed mismatch samples.
      - Status
    * - Cutoff, -3 dB (kHz)
      - 7.5 to 12.5
-     - 9.56
-     - 8.55
-     - 11.03
+     - 9.55
+     - 8.40
+     - 11.14
      - met
    * - Response error against Butterworth (dB)
      - 0.5 at tt, 1.0
-     - 0.27
-     - 0.25
-     - 0.64
+     - 0.30
+     - 0.26
+     - 0.48
      - met
    * - PSRR, 1 kHz, worst sample (dB)
      - 40 min
-     - 48.3
-     - 45.2
-     - 51.4
+     - 52.4
+     - 48.6
+     - 55.5
      - met
    * - THD, 200 mVpp out, 1 kHz (dB)
      - -40 max
-     - -40.7
-     - -39.7
-     - -41.2
-     - unmet at slow
+     - -43.6
+     - -43.0
+     - -44.0
+     - met
    * - Output noise, 100 Hz to 10 kHz (uVrms)
      - 120 max
-     - 98.1
-     - 94.3
-     - 101.4
+     - 97.4
+     - 93.6
+     - 100.6
      - met
    * - Wake-up amplitude error (dB)
      - 0.5 max
      - 0.0000
-     - 0.0000
+     - 0.0002
      - 0.0000
      - met
    * - Wake-up common-mode error (mV)
      - 10 max
-     - 3.0
-     - 3.3
-     - 2.6
+     - 1.3
+     - 1.4
+     - 1.2
      - met
    * - Active power (uW)
      - 40 max
-     - 18.3
+     - 17.8
      -
      -
      - met
@@ -133,11 +133,11 @@ least of 30 fixed-seed mismatch samples.
      - 100 max
      -
      -
-     - 28.7
+     - 42.2
      - met
    * - Least phase margin (deg)
      - 45 min
-     - 73.2
+     - 73.3
      - 75.1
      - 71.5
      - met
@@ -149,15 +149,15 @@ least of 30 fixed-seed mismatch samples.
      - met
    * - Largest well forward bias at 70 C (mV)
      - 200 max
-     - 193.5
-     - 194.2
+     - 192.8
+     - 193.2
      - 197.3
      - met
    * - Power-down current, driver released (nA)
      - 100 max
      -
      -
-     - 30.4
+     - 44.7
      - met (project row)
    * - Model cutoff against transistors (%)
      - 3 max
@@ -166,7 +166,7 @@ least of 30 fixed-seed mismatch samples.
      -
      - model not built
 
-The stretch row on 1 MHz square ripple reads 154 dB to 161 dB. Its bench has
+The stretch row on 1 MHz square ripple reads 152 dB to 162 dB. Its bench has
 no mismatch, so the symmetric netlist leaves almost no differential output
 and the figure says little. The dynamic-range stretch row waits on the model.
 
@@ -182,7 +182,7 @@ corners against an ideal 10 kHz Butterworth.
    Differential response, tt, slow and fast (schematic).
 
 Figure 2 shows the differential output noise density. Below about 2 kHz it is
-set by the flicker noise of the NMOS loads, which carry 83 % of the
+set by the flicker noise of the NMOS loads, which carry 84 % of the
 integrated noise power at tt.
 
 .. figure:: noise_density.png
@@ -202,11 +202,11 @@ harmonic sets the THD.
 PD high turns the header off, disables the start-up branch, pulls the CMFB
 outputs and the bias mirror gate to VSS and the unit gate line and VCM to
 VDD, and clamps every integrating node and both outputs to VDD. VDDA then
-has no DC path to VSS. The whole macro draws 28.7 nA at fast with the
-inputs held at the active VCM level, and 30.4 nA with the driving stage
-released. When PD falls, the tone is within 0.0001 dB of its final amplitude
-and the output common mode within 3.3 mV over the window from 0.4 ms to
-1.4 ms. The wake-up draws a peak of 244 uA at tt.
+has no DC path to VSS. The whole macro draws 42.2 nA at fast with the
+inputs held at the active VCM level, and 44.7 nA with the driving stage
+released. When PD falls, the tone is within 0.0002 dB of its final amplitude
+and the output common mode within 1.4 mV over the window from 0.4 ms to
+1.4 ms. The wake-up draws a peak of 239 uA at tt.
 
 6. Blocks
 ---------
@@ -232,7 +232,8 @@ tt are listed below.
      - unit transconductor, W/L 100/8 input pair, lvt NMOS loads W/L 1/8
      - 1.15 uA at size 1
    * - nipaf_cmfb
-     - bulk-sensing CMFB, one per node pair
+     - bulk-sensing CMFB with degenerated sense and reference pairs, one per
+       node pair
      - about 2 uA (sum of its branch currents at the operating point)
    * - nipaf_bq1, nipaf_bq2
      - biquads, Q 0.541 and 1.306, MIM integrating capacitors
@@ -242,4 +243,4 @@ tt are listed below.
      - leakage only
    * - nipaf_core, nipaf
      - the blocks with their loop-break pins, and the macro that joins them
-     - 20.4 uA in all
+     - 19.8 uA in all

@@ -33,14 +33,16 @@ are schematic figures from ngspice runs at the typical corner unless stated.
    unit's wells at the section output. A 10 mV difference between the two
    common modes changes the section's DC gain by 5 %, so the input scale
    1 + 1/A could not be taken from the node gain alone. The input units carry
-   the measured scale (1.030 and 1.044) that puts each section's DC gain
+   the measured scale (1.048 and 1.046) that puts each section's DC gain
    within 0.5 % of unity at tt.
 
 1.4 Node B common mode 10 mV low
    With the same CMFB ratio on both nodes, node B (integrating unit of twice
    the size and the damping unit) settled 10 mV below VCM, which pushed the
    largest well forward bias at ss and 70 C to 200.4 mV. nipaf_cmfb takes the
-   reference width as a parameter and node B uses 70.5 um instead of 73 um.
+   reference width as a parameter, and node B uses a narrower reference than
+   node A (126 um against 128 um in the present sense, note 3.3). All nodes
+   then sit within 2.4 mV of VCM at tt and 70 C.
 
 2. Bias and reference
 ---------------------
@@ -56,7 +58,7 @@ are schematic figures from ngspice runs at the typical corner unless stated.
    only cured it at tt. The fix gives the units their own gate line: the loop
    drives only the replicas (VBL, with 40 pF of MIM), and VBP comes from a
    diode-connected copy of the 1x replica fed by four VNB units. The stability
-   bench then shows 71 to 75 degrees for the bias loop at the three corners.
+   bench then shows 72 to 75 degrees for the bias loop at the three corners.
 
 2.2 Replica well and VCM shared one node
    The bias string ended on VCM, so every well on VCM (the CMFB reference
@@ -101,19 +103,33 @@ are schematic figures from ngspice runs at the typical corner unless stated.
    dropped. Comparisons of distortion are made with the node common mode
    checked against VCM.
 
-3.3 Common-mode ripple from the bulk sense (unmet at slow)
-   The CMFB senses with a bulk-driven pair at the units' own density, so the
-   loop holds the sum of two exponentials constant and the node common mode
-   rises by ln(cosh(k v/2))/k at each peak (3 mV at twice the tone frequency
-   at slow). That modulates every unit's gain and turns its sinh into a tanh.
-   THD is -40.7 dB (tt), -39.7 dB (slow) and -41.2 dB (fast). Two attempts on
-   it did not help and are not kept. An integrating unit three times the
-   size gave -39.8 dB at slow. A sense pair at twenty times the density on
-   its own gate bias (W/L 8/16, a diode-generated gate) gave -36.5 dB at slow,
-   because its different balance shifted every node common mode and the
-   section gains. A sense with about a third of the units' bulk gain would
-   cancel the cubic term, if its reference pair is built at the same density
-   and the node common mode is checked against VCM. It has not been built.
+3.3 Common-mode ripple from the bulk sense
+   The CMFB sensed with a bulk-driven pair at the units' own density. The
+   loop holds the pair's summed current, so the node common mode rose by
+   ln(cosh(k v/2))/k at each peak (3 mV at twice the tone frequency at slow),
+   which modulated every unit's gain and turned its sinh into a tanh. THD was
+   -40.7 dB (tt), -39.7 dB (slow) and -41.2 dB (fast). With an ideal linear
+   common-mode controller added on the load gates the same filter gave
+   -48 dB at slow, so this term dominated. Two attempts did not help: an
+   integrating unit three times the size gave -39.8 dB at slow, and a sense
+   pair at twenty times the density on its own gate bias (W/L 8/16) gave
+   -36.5 dB at slow, because its different balance shifted every node common
+   mode and the section gains.
+
+   The fix degenerates each sense and reference device with its own
+   res_high_po (33 mV, a factor 1 + (gm + gmb) R of about sqrt(3)). The
+   common-mode error then scales with the inverse square of the factor, a
+   third of the units' own, and that third cancels the units' cubic term.
+   The sense devices are W/L 100/8 to carry half a unit's current behind the
+   drop, and the reference ratio is 1.3 so that the common-mode conductance
+   stays near four times a unit's gmb. THD is now -43.6 dB (tt), -43.0 dB
+   (slow) and -44.0 dB (fast) at 200 mVpp, and the power-down current at fast
+   rose from 28.7 nA to 42.2 nA with the wider devices.
+
+3.4 Output level of the THD bench
+   The THD bench first drove a fixed 200 mVpp input, so the output was 198 to
+   202 mVpp across the corners. It now takes the 1 kHz gain with PD low and
+   sets the input for 200 mVpp at the output.
 
 4. Benches and measurement
 --------------------------

@@ -36,30 +36,31 @@ run.
        the measured DC gain, integrating unit doubled so that node A swings
        half the output.
      - unit bench, thd bench (least V_SD), ac bench, junction bench at 70 C
-     - gmb 3.05 uS, g_out 0.13 uS per side; least V_SD 122 mV; f-3dB
-       9.56 kHz, shape error 0.27 dB; 193.5 mV at 70 C; THD -40.7 dB (met at
-       tt, unmet at slow)
+     - gmb 3.05 uS, g_out 0.13 uS per side; least V_SD 129 mV; f-3dB
+       9.55 kHz, shape error 0.30 dB; 192.8 mV at 70 C; THD -43.6 dB (-43.0 dB
+       at slow)
    * - O2
      - The two integrating nodes form a positive common-mode loop through the
        bulk-driven units, with a right-half-plane root when the capacitance is
        floating only.
      - serious
-     - A third of each node's capacitance is grounded MIM. Each CMFB presents
-       about four times a unit's gmb as common-mode conductance.
+     - A third of each node's capacitance is grounded MIM. Each CMFB is sized
+       for about four times a unit's gmb of common-mode conductance (design
+       calculation, not a measured figure).
      - stability bench with all loops closed; a common-mode step on each node
        pair is not built, because the deck cannot reach the inner nodes
      - every loop stable, least margin 73 degrees; wake-up common mode
-       within 3.0 mV
+       within 1.3 mV
    * - O3
      - A CMFB with its dominant pole at VCN sits above the node's own
        common-mode pole, with 1 to 40 degrees of margin.
      - serious
-     - Node-dominant loops. The VCN diode runs at 0.28 uA and drives only
+     - Node-dominant loops. The VCN diode runs at 0.17 uA and drives only
        long-L load gates.
      - stability bench, each loop broken at its pin pair with the others
        closed
-     - node A loops 81 degrees, node B loops 91 to 100 degrees, bias loop
-       73 degrees
+     - node A loops 78 to 80 degrees, node B loops 86 to 90 degrees, bias
+       loop 73 degrees
    * - O4, B4
      - Bulk-driven lvt gmb/ID is 4.4 to 6, not 9, so the currents, well step
        and noise were wrong.
@@ -67,20 +68,20 @@ run.
      - Budgets on gmb/ID 5.3 (tables), 0.57 uA per side, NMOS loads with long
        L.
      - make tables; noise bench with each group's share printed
-     - tables give gmb/ID 5.30 V^-1 at W/L 100/8; 98.1 uVrms (loads 83 %,
+     - tables give gmb/ID 5.30 V^-1 at W/L 100/8; 97.4 uVrms (loads 84 %,
        input pairs 16 % of the power)
    * - O5
      - A weak-inversion CMFB sense loses 40 % of its gain at +/-50 mV per side.
      - moderate
-     - Bulk-driven sense pair at the units' density, which is as linear as the
-       units.
+     - Bulk-driven sense pair with source degeneration of about sqrt(3),
+       whose even-order error cancels the units' cubic term.
      - stability bench at both peaks of a 200 mVpp tone, as DC offsets
-     - node A margin 81.4 degrees at rest and 81.4 degrees at the peaks
+     - node A margin 79.9 degrees at rest and 80.1 degrees at the peaks
    * - M1, B1
      - The kit's passive spread alone is 1.67 to 1, so the crossings of
        passives against transistors leave the +/-25 % window.
      - serious
-     - The CI corners keep margin (8.55 kHz to 11.03 kHz measured). The
+     - The CI corners keep margin (8.40 kHz to 11.14 kHz measured). The
        crossings are run once outside CI.
      - ac bench at the crossings
      - not run yet (listed in signoff/pending)
@@ -92,10 +93,10 @@ run.
        left without a DC sink in power-down.
      - pd bench (VDDA and branch currents); wake bench (peak supply current,
        largest forward bias)
-     - 0.31 nA in power-down, VDDA 0.90 V (signoff sim pd --corner tt; the
-       row itself runs at fast, 28.7 nA); wake peak 244 uA, and the largest
-       forward bias during wake-up is 506 mV, above V_FB, so this part of the
-       case is still open
+     - 0.46 nA in power-down, VDDA 0.90 V (signoff sim pd --corner tt; the
+       row itself runs at fast, 42.2 nA); wake peak
+       239 uA, and the largest forward bias during wake-up is 479 mV, above
+       V_FB, so this part of the case is still open
    * - M3, B5
      - A header of pfet_01v8 at L = 0.15 um leaks 680 nA at ff, 70 C, 0.99 V.
      - moderate
@@ -108,8 +109,8 @@ run.
      - serious
      - Start-up enabled by PDB.
      - pd bench; wake bench; startup bench
-     - 0.31 nA in power-down (as M2); the tone is within 0.0001 dB of its final
-       amplitude from 0.4 ms; 577 nA after the 10 ms ramp
+     - power-down as M2; the tone is within 0.0001 dB of its final amplitude
+       from 0.4 ms; 577 nA after the 10 ms ramp
    * - R2.1
      - The driving stage powers down with the macro and its output falls to
        0 V. The input unit's wells are pulled to 0 V through 10 kOhm while its
@@ -121,8 +122,9 @@ run.
        configuration.
      - pd bench with the inputs at 0 V (run once, outside CI); pd_float bench
        and its row
-     - at fast, 39.3 uA from VDD with the inputs at 0 V (run once); 30.4 nA
-       with the driving stage released (row met at fast)
+     - at fast, 39.3 uA from VDD into the inputs with them at 0 V (the pd
+       deck with the hold level set to 0 V, run once); 44.7 nA with the
+       driving stage released (row met at fast)
 
 2. Observations from the first cut
 ----------------------------------
@@ -131,4 +133,6 @@ Two results of the first cut go beyond the findings above. The bias loop
 oscillated once the whole filter loaded its node (design notes, section 2.1),
 which the bias block bench alone could not show. The wake bench shows a
 forward bias of up to 0.57 V for a few microseconds after PD falls (fast),
-while the clamps release and the CMFBs pull the nodes down from VDD.
+while the clamps release and the CMFBs pull the nodes down from VDD. The
+distortion was first set by the common-mode ripple of the bulk-driven sense
+(design notes, section 3.3), which no finding above named.

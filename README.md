@@ -25,24 +25,26 @@ nipaf_vcm  ── VCM = VDDA − V_FB ── CMFB reference and VCM pin
 The table gives the specification's rows. Every figure is a schematic figure
 (transistors with junction areas and estimated wire loads, no extracted layout,
 no model) from the run `signoff run signoff/nipaf.toml` of this revision; its
-last line read SIGNOFF OPEN, with the THD row and the parts not built yet on
-the pending list. The corners are tt (0.9 V, 27 C), slow (ss, 0.81 V, 0 C) and
-fast (ff, 0.99 V, 70 C).
+last line read SIGNOFF OPEN, with the parts not built yet (the model, the
+layout of nipaf_bq1, the planted faults and the crossings) on the pending list.
+Every row measured on the transistors is met at every corner on the schematic.
+The corners are tt (0.9 V, 27 C), slow (ss, 0.81 V, 0 C) and fast (ff, 0.99 V,
+70 C).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 9.56 kHz | 8.55 kHz | 11.03 kHz | schematic |
-| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.27 dB | 0.25 dB | 0.64 dB | schematic |
-| PSRR at 1 kHz, worst of 30 samples | 40 dB min | 48.3 dB | 45.2 dB | 51.4 dB | schematic |
-| THD at 200 mVpp, 1 kHz | -40 dB max | -40.7 dB | **-39.7 dB, unmet** | -41.2 dB | schematic |
-| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 98.1 uVrms | 94.3 uVrms | 101.4 uVrms | schematic |
-| Wake-up amplitude error | 0.5 dB max | 0.0000 dB | 0.0000 dB | 0.0000 dB | schematic |
-| Wake-up common-mode error | 10 mV max | 3.0 mV | 3.3 mV | 2.6 mV | schematic |
-| Active power | 40 uW max | 18.3 uW | | | schematic |
-| Power-down current | 100 nA max | | | 28.7 nA | schematic |
-| Least phase margin | 45 deg min | 73.2 deg | 75.1 deg | 71.5 deg | schematic |
+| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 9.55 kHz | 8.40 kHz | 11.14 kHz | schematic |
+| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.30 dB | 0.26 dB | 0.48 dB | schematic |
+| PSRR at 1 kHz, worst of 30 samples | 40 dB min | 52.4 dB | 48.6 dB | 55.5 dB | schematic |
+| THD at 200 mVpp, 1 kHz | -40 dB max | -43.6 dB | -43.0 dB | -44.0 dB | schematic |
+| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 97.4 uVrms | 93.6 uVrms | 100.6 uVrms | schematic |
+| Wake-up amplitude error | 0.5 dB max | 0.0000 dB | 0.0002 dB | 0.0000 dB | schematic |
+| Wake-up common-mode error | 10 mV max | 1.3 mV | 1.4 mV | 1.2 mV | schematic |
+| Active power | 40 uW max | 17.8 uW | | | schematic |
+| Power-down current | 100 nA max | | | 42.2 nA | schematic |
+| Least phase margin | 45 deg min | 73.3 deg | 75.1 deg | 71.5 deg | schematic |
 | Bias current after a 10 ms ramp | 50 nA min | 577 nA | 528 nA | 677 nA | schematic |
-| Well forward bias at 70 C | 200 mV max | 193.5 mV | 194.2 mV | 197.3 mV | schematic |
+| Well forward bias at 70 C | 200 mV max | 192.8 mV | 193.2 mV | 197.3 mV | schematic |
 | Model cutoff against transistors | 3 % max | | | | model not built |
 
 The datasheet (doc/datasheet.rst) has the curves and the block summary, the
