@@ -116,12 +116,15 @@ xmrl  rel   VSS   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.21 as=0.21 
 * The pull-up runs from PDB, so the branch is dead in power-down. kick pulls
 * VBPO down and frees the cascode gate, which floats up to W1 with the loop
 * off and blocks the replicas. One VNB unit outweighs the pull-up once the
-* loop carries a fraction of its current. xms1 is kept weak so that wake-up
-* does not overshoot far past the nominal current.
+* loop carries a fraction of its current. xms1a and xms1b in series (L 40)
+* keep the kick weak: at L 8 the current overshot 4 times at wake-up and the
+* wells saw up to 0.57 V of forward bias, and at L 80 the slow corner wakes
+* too late.
 xms2a kick  VSS   ks   PDB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xms2b ks    VSS   PDB  PDB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xms3  kick  VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=17 ps=17
-xms1  VBPO  kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xms1a VBPO  kick  km   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xms1b km    kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xms4  vc    kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * ----------------------------------------------------------------------------

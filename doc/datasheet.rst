@@ -95,9 +95,9 @@ least of 30 fixed-seed mismatch samples.
      - met
    * - PSRR, 1 kHz, worst sample (dB)
      - 40 min
-     - 52.4
-     - 48.6
-     - 55.5
+     - 48.0
+     - 46.9
+     - 51.4
      - met
    * - THD, 200 mVpp out, 1 kHz (dB)
      - -40 max
@@ -113,8 +113,8 @@ least of 30 fixed-seed mismatch samples.
      - met
    * - Wake-up amplitude error (dB)
      - 0.5 max
+     - 0.0001
      - 0.0000
-     - 0.0002
      - 0.0000
      - met
    * - Wake-up common-mode error (mV)
@@ -166,7 +166,7 @@ least of 30 fixed-seed mismatch samples.
      -
      - model not built
 
-The stretch row on 1 MHz square ripple reads 152 dB to 162 dB. Its bench has
+The stretch row on 1 MHz square ripple reads 157 dB to 162 dB. Its bench has
 no mismatch, so the symmetric netlist leaves almost no differential output
 and the figure says little. The dynamic-range stretch row waits on the model.
 
@@ -204,9 +204,11 @@ outputs and the bias mirror gate to VSS and the unit gate line and VCM to
 VDD, and clamps every integrating node and both outputs to VDD. VDDA then
 has no DC path to VSS. The whole macro draws 42.2 nA at fast with the
 inputs held at the active VCM level, and 44.7 nA with the driving stage
-released. When PD falls, the tone is within 0.0002 dB of its final amplitude
+released. When PD falls, the tone is within 0.0001 dB of its final amplitude
 and the output common mode within 1.4 mV over the window from 0.4 ms to
-1.4 ms. The wake-up draws a peak of 239 uA at tt.
+1.4 ms. The wake-up draws a peak of 239 uA at tt, and for some tens of
+microseconds the wells see up to 0.31 V of forward bias while the CMFBs pull
+the nodes down from VDD.
 
 6. Blocks
 ---------

@@ -83,6 +83,15 @@ are schematic figures from ngspice runs at the typical corner unless stated.
    the junction row at 70 C keeps margin (181.7 mV at tt, 176.8 mV at slow,
    194.3 mV at fast).
 
+2.5 Bias overshoot at wake-up
+   The start-up kick pulled the loop node down hard enough that the bias
+   current overshot about four times after PD fell, VCM and every node
+   followed it down, and the wells saw up to 0.48 V (tt) and 0.57 V (fast) of
+   forward bias for some tens of microseconds. The kick transistor is now two
+   W/L 0.42/20 devices in series, which brings the largest forward bias during
+   wake-up to 0.31 V (tt), 0.25 V (slow) and 0.26 V (fast). Four in series
+   woke the slow corner too late (5.4 dB amplitude error in the window).
+
 3. Distortion
 -------------
 

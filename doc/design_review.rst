@@ -95,7 +95,7 @@ run.
        largest forward bias)
      - 0.46 nA in power-down, VDDA 0.90 V (signoff sim pd --corner tt; the
        row itself runs at fast, 42.2 nA); wake peak
-       239 uA, and the largest forward bias during wake-up is 479 mV, above
+       239 uA, and the largest forward bias during wake-up is 309 mV, above
        V_FB, so this part of the case is still open
    * - M3, B5
      - A header of pfet_01v8 at L = 0.15 um leaks 680 nA at ff, 70 C, 0.99 V.
@@ -131,8 +131,11 @@ run.
 
 Two results of the first cut go beyond the findings above. The bias loop
 oscillated once the whole filter loaded its node (design notes, section 2.1),
-which the bias block bench alone could not show. The wake bench shows a
-forward bias of up to 0.57 V for a few microseconds after PD falls (fast),
-while the clamps release and the CMFBs pull the nodes down from VDD. The
+which the bias block bench alone could not show. The wake bench showed a
+forward bias of up to 0.57 V after PD falls, from a fourfold overshoot of the
+bias current. A weaker start-up kick brought it to 0.25 V to 0.31 V across
+the corners (design notes, section 2.5). The rest comes from the nodes
+undershooting VCM while the CMFBs pull them down from VDD, and it is still
+above V_FB. The
 distortion was first set by the common-mode ripple of the bulk-driven sense
 (design notes, section 3.3), which no finding above named.

@@ -35,10 +35,10 @@ The corners are tt (0.9 V, 27 C), slow (ss, 0.81 V, 0 C) and fast (ff, 0.99 V,
 |---|---|---|---|---|---|
 | Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 9.55 kHz | 8.40 kHz | 11.14 kHz | schematic |
 | Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.30 dB | 0.26 dB | 0.48 dB | schematic |
-| PSRR at 1 kHz, worst of 30 samples | 40 dB min | 52.4 dB | 48.6 dB | 55.5 dB | schematic |
+| PSRR at 1 kHz, worst of 30 samples | 40 dB min | 48.0 dB | 46.9 dB | 51.4 dB | schematic |
 | THD at 200 mVpp, 1 kHz | -40 dB max | -43.6 dB | -43.0 dB | -44.0 dB | schematic |
 | Output noise, 100 Hz to 10 kHz | 120 uVrms max | 97.4 uVrms | 93.6 uVrms | 100.6 uVrms | schematic |
-| Wake-up amplitude error | 0.5 dB max | 0.0000 dB | 0.0002 dB | 0.0000 dB | schematic |
+| Wake-up amplitude error | 0.5 dB max | 0.0001 dB | 0.0000 dB | 0.0000 dB | schematic |
 | Wake-up common-mode error | 10 mV max | 1.3 mV | 1.4 mV | 1.2 mV | schematic |
 | Active power | 40 uW max | 17.8 uW | | | schematic |
 | Power-down current | 100 nA max | | | 42.2 nA | schematic |
