@@ -4,15 +4,15 @@
 * The node pair drives the wells of a source-degenerated pair. The loop holds
 * the pair's summed current, so the node common mode follows the even-order
 * term of that sum at every peak of the signal, and the units' gain follows
-* the common mode. Degeneration of sqrt(3) (33 mV across each source
-* resistor) leaves the sense a third of the units' bulk gain per unit of
-* current, where that term cancels the units' own cubic term.
+* the common mode. Degeneration of about sqrt(3) (33 mV across each source
+* resistor) cuts that even-order term to a third of an undegenerated pair's,
+* where it cancels the units' own cubic term.
 
 .subckt nipaf_cmfb VDDA VSS OUTP OUTN VCM VBP VCN wref=128
 
 * sense pair
-* W/L 100/8 with 33 mV of degeneration: 0.28 uA each, the unit's device at
-* half its current once the source sits 33 mV below VDDA (tables, tt)
+* W/L 100/8, the unit's device, carries half the unit current (0.28 uA at
+* tt) once its source sits 33 mV below VDDA
 xms1 SUM VBP S1 OUTP sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
 + ad=50 as=50 pd=110 ps=110
 xms2 SUM VBP S2 OUTN sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
