@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
 import os
+import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -362,6 +362,9 @@ def ripple_rejection_db(t, v, step):
 # ----------------------------------------------------------------------------
 
 
+NOISE_LINE = re.compile(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$")
+NOISE_DEVICE = re.compile(r"^onoise_total\.m\..*\.msky130_fd_pr__\w+$")
+NOISE_RESISTOR = re.compile(r"^onoise_total_r\S*$")
 NOISE_GROUPS = (
     ("pairs", re.compile(r"\.x(in|fb|int|damp)\.xm[12]\.")),
     ("loads", re.compile(r"\.x(in|fb|int|damp)\.xm[34]\.")),
@@ -385,7 +388,7 @@ def noise_shares(path):
     power = {name: 0.0 for name, _ in NOISE_GROUPS}
     power["other"] = 0.0
     for line in path.read_text().splitlines():
-        match = re.match(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$", line)
+        match = NOISE_LINE.match(line)
         if not match:
             continue
         name, text = match.groups()
@@ -396,8 +399,8 @@ def noise_shares(path):
         if name == "onoise_total":
             total = value
             continue
-        device = re.match(r"^onoise_total\.m\..*\.msky130_fd_pr__\w+$", name)
-        resistor = re.match(r"^onoise_total_r\S*$", name) and not name.endswith(("_thermal", "_1overf"))
+        device = NOISE_DEVICE.match(name)
+        resistor = NOISE_RESISTOR.match(name) and not name.endswith(("_thermal", "_1overf"))
         if not (device or resistor):
             continue
         group = next((g for g, pattern in NOISE_GROUPS if pattern.search(name)), "other")

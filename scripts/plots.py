@@ -38,7 +38,7 @@ def ac_response():
     figure, axis = plt.subplots(figsize=(8, 5))
     for corner in CORNERS:
         f, (h,) = measure.read_wrdata(RUNS / "ac" / corner / "ac.dat", complex_=True, count=1)
-        error, fc = measure.shape_error_db(f, h)
+        fc = measure.f3db(f, h)
         axis.semilogx(f, 20 * np.log10(np.abs(h)), label=f"{corner}: f-3dB {fc / 1e3:.2f} kHz")
     f = np.logspace(1, 6, 400)
     axis.semilogx(f, 20 * np.log10(measure.butterworth4(f, 10e3)), "k:", label="Butterworth, 10 kHz")

@@ -338,14 +338,13 @@ def test_phase_margin_worst_of_two_crossings(phases, worst_crossover):
 @pytest.mark.parametrize("first_imag", [1e-12, -1e-12])
 def test_phase_margin_starting_at_minus_180(first_imag):
     # -25/(1 - jf/f1) starts on the negative real axis and crosses unity at
-    # 25 f1 with a phase of 180 + atan(25) degrees, so the margin is
-    # atan(25) whichever side of the axis the first point falls.
+    # sqrt(624) f1 with a phase of 180 + atan(sqrt(624)) degrees, so the
+    # margin is atan(sqrt(624)) whichever side of the axis the first point falls.
     f = np.logspace(0, 6, 301)
     gain = -25 / (1 - 1j * f / 100)
     gain[0] = gain[0].real + 1j * first_imag
     margin, crossover = measure.phase_margin(f, gain)
-    assert margin == pytest.approx(math.degrees(math.atan(25 * math.sqrt(1 - 1 / 625))),
-                                   abs=0.2)
+    assert margin == pytest.approx(math.degrees(math.atan(math.sqrt(624))), abs=0.2)
     assert crossover == pytest.approx(100 * math.sqrt(624), rel=5e-3)
 
 
