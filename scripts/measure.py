@@ -341,6 +341,42 @@ def shape_error_db(f, H, f_lo=100.0):
     return float(np.max(np.abs(level - ideal))), cutoff
 
 
+
+def biquad_fit(f, H, f_hi):
+    """Natural frequency, Q and DC gain of a second-order low-pass.
+
+    Fits 1/H = (1 + s/(w0 Q) + (s/w0)^2)/K by linear least squares over the
+    points up to f_hi, where the section's own two poles dominate. Returns
+    (f0, Q, K).
+    """
+    f = np.asarray(f, dtype=float)
+    H = np.asarray(H, dtype=complex)
+    if len(f) != len(H) or len(f) < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("response needs paired points at positive, increasing frequencies")
+    if not np.all(np.isfinite(H)) or np.any(H == 0):
+        raise MeasureError("response holds zero or non-finite points")
+
+    band = f <= f_hi * (1 + 1e-9)
+    if np.count_nonzero(band) < 5:
+        raise MeasureError(f"fewer than five points up to {f_hi:.6g} Hz")
+    s = 2j * math.pi * f[band]
+    inverse = 1 / H[band]
+
+    # real coefficients a0 + a1 s + a2 s^2, each point weighted by 1/|1/H|
+    basis = np.stack([np.ones_like(s), s, s ** 2], axis=1) / np.abs(inverse)[:, None]
+    target = inverse / np.abs(inverse)
+    matrix = np.concatenate([basis.real, basis.imag])
+    vector = np.concatenate([target.real, target.imag])
+    scale = np.array([1, 1 / (2 * math.pi * f_hi), 1 / (2 * math.pi * f_hi) ** 2])
+    (a0, a1, a2), *_ = np.linalg.lstsq(matrix * scale, vector, rcond=None)
+    a0, a1, a2 = a0 * scale[0], a1 * scale[1], a2 * scale[2]
+    if a0 <= 0 or a1 <= 0 or a2 <= 0:
+        raise MeasureError(f"response is not a stable second-order low-pass "
+                           f"(1/H coefficients {a0:.4g}, {a1:.4g}, {a2:.4g})")
+
+    w0 = math.sqrt(a0 / a2)
+    return w0 / (2 * math.pi), a0 / (a1 * w0), 1 / a0
+
 # ----------------------------------------------------------------------------
 # Supply ripple
 # ----------------------------------------------------------------------------
