@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/nipaf.toml
 BENCHES := ac noise thd psrr wake power pd stability startup junction ripple
 
-.PHONY: all deps tables bench datasheet check test signoff clean
+.PHONY: all deps tables bench datasheet check test signoff clean crossings
 
 all: check
 
@@ -41,6 +41,27 @@ signoff: deps
 	@cat signoff/pending
 
 check: test signoff
+
+# block benches at the crossings, once each, recorded in doc/crossings.rst
+CROSSINGS_CONFIG  := crossings/nipaf_crossings.toml
+CROSSINGS         := ss_hot ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSINGS_BENCHES := unit bias pd_block ac junction stability
+CROSSINGS_JOBS    ?= 2
+
+# A missed row makes signoff sim exit 1. The loop goes on regardless, because
+# the record lists misses and failures with the rest.
+crossings: deps
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@git rev-parse --short HEAD > build/crossings/revision
+	@git diff --quiet HEAD || echo "with uncommitted changes" >> build/crossings/revision
+	@for c in $(CROSSINGS); do \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$c --samples 0 \
+	    -j $(CROSSINGS_JOBS) --out build/crossings/$$c > build/crossings/$$c.log 2>&1; \
+	  cat build/crossings/$$c.log; \
+	done
+	$(PYTHON) scripts/crossings_record.py --config $(CROSSINGS_CONFIG) \
+	  --benches $(CROSSINGS_BENCHES) --runs build/crossings $(CROSSINGS) > build/crossings/crossings.rst
+	@mkdir -p doc && cp build/crossings/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf build
