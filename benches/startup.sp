@@ -4,8 +4,8 @@
 .include cells/nipaf_core.spice
 .include cells/nipaf.spice
 
-* VDD ramps from 0 V over 10 ms with PD held low, and the driving stage
-* follows VCM as in the other benches.
+* VDD ramps from 0 V over 10 ms with PD held low, and the driving stage is
+* an ideal follower of VCM.
 vdd VDD VSS pwl(0 0 10m {vdd})
 vss VSS 0 0
 vpd PD VSS 0

@@ -4,7 +4,7 @@
 .include cells/nipaf_core.spice
 .include cells/nipaf.spice
 
-* VDD is on and PD low, and the driving stage follows VCM as in startup.sp.
+* VDD is on, PD is low and the driving stage is the one of startup.sp.
 * The .ic without uic holds VBL at VSS through the operating point and
 * releases it at t = 0, so the loop starts from its high-current side.
 vdd VDD VSS {vdd}
