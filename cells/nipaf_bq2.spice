@@ -13,29 +13,29 @@
 * The integrating unit is doubled so that node A swings half the output,
 * which halves the drain-term distortion that node A passes to the output.
 * With the damping unit on node B, w0 = G sqrt(2/(C_A C_B)) and Q = sqrt(2 C_B/C_A).
-xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.046
+xin   VDDA VSS INP  INN  AP   AN   VBP VGA nipaf_gm size=1.047
 xfb   VDDA VSS OUTN OUTP AP   AN   VBP VGA nipaf_gm
 xint  VDDA VSS AP   AN   OUTP OUTN VBP VGB nipaf_gm size=2
 xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
 
 * common-mode feedback
-xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb
-* node B takes a narrower reference, see nipaf_cmfb
-xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=126
+* node A takes the narrower VCN diode for loop gain at the tone, see nipaf_cmfb
+xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb wref=82.3 wdiode=2.3
+xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=88.0 wdiode=3.15
 
-* node A, 64.8 pF per side
+* node A, 62.4 pF per side
 * floating halves with opposite bottom plates, grounded share a third,
 * centred on 9.55 kHz at tt by a fit of the section's response
-xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=71.1 l=71.1
-xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=71.1 l=71.1
-xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=103.9 l=103.9
-xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=103.9 l=103.9
+xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=69.8 l=69.8
+xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=69.8 l=69.8
+xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=101.9 l=101.9
+xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=101.9 l=101.9
 
-* node B, 80.2 pF per side
-xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=75.0 l=75.0
-xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=75.0 l=75.0
-xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=115.6 l=115.6
-xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=115.6 l=115.6
+* node B, 78.1 pF per side
+xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=74.0 l=74.0
+xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=74.0 l=74.0
+xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=114.1 l=114.1
+xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=114.1 l=114.1
 
 * bottom plates and wiring (estimate)
 * 2 % of each floating half to substrate, 50 fF of routing per node

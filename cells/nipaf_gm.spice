@@ -16,11 +16,13 @@ xm2 OUTP VBP VDDA INN sky130_fd_pr__pfet_01v8_lvt w={100*size} l=8 nf=10
 + ad={50*size} as={50*size} pd={100*size+10} ps={100*size+10}
 
 * loads
-* W/L 1/8 lvt: gm/ID 9.5 V^-1 keeps the load noise below the pair's, VGS 0.67 V at ss leaves the CMFB 0.1 V
-xm3 OUTN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={1*size} l=8
-+ ad={0.5*size} as={0.5*size} pd={2*size+1} ps={2*size+1}
-xm4 OUTP VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={1*size} l=8
-+ ad={0.5*size} as={0.5*size} pd={2*size+1} ps={2*size+1}
+* W/L 2/16 lvt: the W/L 1/8 density at four times the area, so VCN (0.64 V at
+* ss, 0.81 V, 0 C) and gm/ID (9.5 V^-1) stay and the offset and flicker halve.
+* Degenerated loads lowered the common-mode loop gain and cost 2 dB of THD.
+xm3 OUTN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={2*size} l=16
++ ad={1*size} as={1*size} pd={4*size+1} ps={4*size+1}
+xm4 OUTP VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={2*size} l=16
++ ad={1*size} as={1*size} pd={4*size+1} ps={4*size+1}
 
 * well and wiring loads (estimate)
 * nwell of each input device to substrate, about 1100 um^2
