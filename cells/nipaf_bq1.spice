@@ -37,11 +37,4 @@ xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
 xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=68.3 l=68.3
 xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=68.3 l=68.3
 
-* bottom plates and wiring (estimate)
-* 2 % of each floating half to substrate, 50 fF of routing per node
-cpa AP   VSS 0.33p
-cna AN   VSS 0.33p
-cpb OUTP VSS 0.11p
-cnb OUTN VSS 0.11p
-
 .ends nipaf_bq1

@@ -37,11 +37,20 @@ xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=74.0 l=74.0
 xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=114.1 l=114.1
 xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=114.1 l=114.1
 
-* bottom plates and wiring (estimate)
-* 2 % of each floating half to substrate, 50 fF of routing per node
-cpa AP   VSS 0.14p
-cna AN   VSS 0.14p
-cpb OUTP VSS 0.29p
-cnb OUTN VSS 0.29p
+* wells, drains, bottom plates and wiring (estimate)
+* Each unit's input wells are about 1100 um^2 each (0.12 pF) and its drains
+* 10 fF. The floating halves put 2 % of their value on the substrate and each
+* node has 50 fF of routing. nipaf_bq1 is drawn and extracted, so its units
+* and CMFBs carry no estimates of their own and these sit at this level.
+* The CMFBs' inner SUM node (20 fF) can't be reached from here and is left
+* out, beside the several pF of its mirror gates.
+cinp INP  VSS 0.12p
+cinn INN  VSS 0.12p
+cpa  AP   VSS 0.28p
+cna  AN   VSS 0.28p
+cpb  OUTP VSS 0.55p
+cnb  OUTN VSS 0.55p
+cvca VCNA VSS 20f
+cvcb VCNB VSS 20f
 
 .ends nipaf_bq2

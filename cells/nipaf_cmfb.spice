@@ -99,8 +99,4 @@ xmva VCN VCN V1  VSS sky130_fd_pr__nfet_01v8_lvt w={wdiode} l=20
 xmvb V1  VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wdiode} l=20
 + ad={wdiode/2} as={wdiode/2} pd={wdiode+1} ps={wdiode+1}
 
-* wiring loads (estimate)
-csum SUM VSS 20f
-cvcn VCN VSS 20f
-
 .ends nipaf_cmfb

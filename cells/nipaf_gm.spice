@@ -24,11 +24,4 @@ xm3 OUTN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={2*size} l=16
 xm4 OUTP VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={2*size} l=16
 + ad={1*size} as={1*size} pd={4*size+1} ps={4*size+1}
 
-* well and wiring loads (estimate)
-* nwell of each input device to substrate, about 1100 um^2
-cw1 INP VSS 0.12p
-cw2 INN VSS 0.12p
-cd1 OUTP VSS 10f
-cd2 OUTN VSS 10f
-
 .ends nipaf_gm
