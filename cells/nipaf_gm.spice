@@ -10,9 +10,13 @@
 * input pair
 * W/L 100/8: gmb/ID 5.3 V^-1 and gmb/gds 32 at VSD 0.18 V (tables, pfet_01v8_lvt tt),
 * W*L 800 um^2 for offset and flicker
-xm1 OUTN VBP VDDA INP sky130_fd_pr__pfet_01v8_lvt w={100*size} l=8 nf=10
-+ ad={50*size} as={50*size} pd={100*size+10} ps={100*size+10}
-xm2 OUTP VBP VDDA INN sky130_fd_pr__pfet_01v8_lvt w={100*size} l=8 nf=10
+* m1 is drawn as two five-finger halves in their own wells on either side of
+* m2 (common centroid), so it is two instances here.
+xm1a OUTN VBP VDDA INP sky130_fd_pr__pfet_01v8_lvt w={50*size} l=8 nf=5
++ ad={25*size} as={25*size} pd={50*size+5} ps={50*size+5}
+xm1b OUTN VBP VDDA INP sky130_fd_pr__pfet_01v8_lvt w={50*size} l=8 nf=5
++ ad={25*size} as={25*size} pd={50*size+5} ps={50*size+5}
+xm2  OUTP VBP VDDA INN sky130_fd_pr__pfet_01v8_lvt w={100*size} l=8 nf=10
 + ad={50*size} as={50*size} pd={100*size+10} ps={100*size+10}
 
 * loads

@@ -1,0 +1,794 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# nipaf_bq1.py  layout of the first biquad
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "gds" / "nipaf_bq1.gds"
+SCHEMATICS = ["cells/nipaf_bq1.spice", "cells/nipaf_gm.spice", "cells/nipaf_cmfb.spice"]
+
+# ----------------------------------------------------------------------------
+# GDS layers
+# ----------------------------------------------------------------------------
+LAYER = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "polyres": (66, 13),
+    "licon":  (66, 44),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via1":   (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "rpm":    (86, 20),
+    "capm":   (89, 44),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "npc":    (95, 20),
+    "lvtn":   (125, 44),
+    "met1pin": (68, 16),
+    "met3pin": (70, 16),
+}
+
+# ----------------------------------------------------------------------------
+# Geometry (um)
+# ----------------------------------------------------------------------------
+GRID          = 0.005
+
+CONTACT       = 0.17     # licon and mcon
+LICON_PITCH   = 0.34
+MCON_PITCH    = 0.36
+VIA1          = 0.15
+VIA2          = 0.20
+VIA3          = 0.20
+VIA3_PITCH    = 0.40
+
+END_DIFF      = 0.45     # diffusion past the last gate, with a contact column
+INNER_DIFF    = 0.60     # diffusion between two gates
+ISLAND_GAP    = 1.00     # between islands in one well
+WELL_GAP      = 1.50     # between wells of different nets
+WELL_ENCLOSE  = 0.25
+IMPLANT       = 0.125
+LVTN_ENCLOSE  = 0.18
+POLY_END      = 0.13
+BAR_GAP       = 0.60     # diffusion to gate bar
+BAR           = 0.50
+NPC_ENCLOSE   = 0.10
+TAP           = 0.45
+TAP_GAP       = 0.60     # tap strip to diffusion
+STUB          = 0.32     # met1 contact column and stub width
+TRACK         = 0.40     # met2 track width
+TRACK_PITCH   = 0.80
+CHANNEL_EDGE  = 0.70     # channel edge to the nearest track centre
+TAP_STUB_STEP = 20.0
+ROW_GAP       = 2.00
+
+RES_WIDTH     = 0.35
+RES_HEAD      = 2.08
+RES_LICON     = 2.00
+RES_PITCH     = 1.20
+RPM_SIDE      = 0.46
+RPM_END       = 0.20
+
+SPINE         = 0.60     # met3 spine width
+SPINE_PITCH   = 1.20
+SPINE_GAP     = 1.00     # interval gap between two spines in one slot
+FIELD_MARGIN  = 1.50
+PIN           = 2.00
+
+CAP_RING      = 0.20     # met3 bottom plate past capm
+CAP_GAP_X     = 1.80
+CAP_GAP_Y     = 4.20
+CAP_BUS       = 1.20     # met4 top-plate bus
+CAP_TAB       = 0.60
+CAP_EDGE      = 1.60     # capm to the met3 pads of the bus risers
+
+# ----------------------------------------------------------------------------
+# Circuit sizes (keep in step with cells/nipaf_gm.spice and nipaf_cmfb.spice)
+# ----------------------------------------------------------------------------
+GM_W          = 100.0    # per side at size 1, ten fingers
+GM_L          = 8.0
+GM_FINGERS    = 10
+LOAD_W        = 2.0
+LOAD_L        = 16.0
+
+SENSE_W       = 100.0
+SENSE_L       = 8.0
+REF_L         = 8.0
+MIRROR_W      = 12.0
+MIRROR_L      = 12.0
+MIRROR_FINGERS = 2
+DIODE_L       = 20.0
+SENSE_RES     = 118.0
+REF_RES_WL    = 11800.0  # reference resistor length times wref
+MIRROR_RES    = 59.0
+MIRROR_SEGMENTS = 5
+
+# units: name, size, wells (INP INN), drains (OUTN OUTP), load gate
+UNITS = [
+    ("xin",   1.047, ("INP",  "INN"),  ("AN",   "AP"),   "VGA"),
+    ("xfb",   1.0,   ("OUTN", "OUTP"), ("AN",   "AP"),   "VGA"),
+    ("xint",  2.0,   ("AP",   "AN"),   ("OUTN", "OUTP"), "VGB"),
+    ("xdamp", 1.0,   ("OUTN", "OUTP"), ("OUTN", "OUTP"), "VGB"),
+]
+
+# CMFB amplifiers: name, node pair, output, wref, wdiode
+CMFBS = [
+    ("xcma", ("AP", "AN"),     "VCNA", 82.3, 2.3),
+    ("xcmb", ("OUTP", "OUTN"), "VCNB", 88.0, 3.15),
+]
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+# Units per floating half and per grounded side. cells/nipaf_bq1.spice holds
+# one instance per unit, in the same counts.
+CAP_UNIT = 22.4
+CAP_COUNTS = {
+    "A": {"nets": ("AP", "AN"),     "floating": 27, "grounded": 55},
+    "B": {"nets": ("OUTP", "OUTN"), "floating": 3,  "grounded": 9},
+}
+CAP_COLUMNS = 12
+
+PORTS = ["VDDA", "VSS", "INP", "INN", "OUTP", "OUTN", "AP", "AN",
+         "VBP", "VCM", "VCNA", "VCNB", "VGA", "VGB"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ----------------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------------
+class Shapes:
+    """Rectangles and labels in local coordinates, with exported tracks."""
+
+    def __init__(self):
+        self.rects = []
+        self.labels = []
+        self.exports = []       # (net, layer, y, x_end)
+        self.width = 0.0
+        self.height = 0.0
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            self.rects.append((layer, x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.labels.append((layer, text, snap(x), snap(y)))
+
+    def place(self, other, dx, dy):
+        for layer, x0, y0, x1, y1 in other.rects:
+            self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        for layer, text, x, y in other.labels:
+            self.label(layer, text, x + dx, y + dy)
+        return [(net, layer, y + dy, x + dx) for net, layer, y, x in other.exports]
+
+    # vias with their pads
+    def via1(self, x, y):
+        self.square("via1", x, y, VIA1)
+        self.rect("met1", x - STUB / 2, y - 0.2, x + STUB / 2, y + 0.2)
+        self.rect("met2", x - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, VIA2)
+        self.rect("met2", x - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+        self.rect("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, VIA3)
+        self.rect("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+        self.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def contact_column(self, x, y0, y1, diffusion=True):
+        """licon column over [y0, y1], li and mcon over it, met1 strip on top."""
+        span = y1 - y0 - 2 * 0.12 - CONTACT
+        count = int(span / LICON_PITCH + 1e-6) + 1
+        first = (y0 + y1) / 2 - (count - 1) * LICON_PITCH / 2
+        for i in range(count):
+            self.square("licon", x, first + i * LICON_PITCH, CONTACT)
+        li0 = first - CONTACT / 2 - 0.08
+        li1 = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
+        self.rect("li", x - 0.125, li0, x + 0.125, li1)
+        span = li1 - li0 - CONTACT
+        count = int(span / MCON_PITCH + 1e-6) + 1
+        first = (li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2
+        for i in range(count):
+            self.square("mcon", x, first + i * MCON_PITCH, CONTACT)
+        m0 = first - CONTACT / 2 - 0.06
+        m1 = first + (count - 1) * MCON_PITCH + CONTACT / 2 + 0.06
+        self.rect("met1", x - STUB / 2, m0, x + STUB / 2, m1)
+        return m0, m1
+
+    def contact_row(self, x0, x1, y):
+        """licon row along a tap strip, li, mcon and a met1 strip."""
+        span = x1 - x0 - 2 * 0.12 - CONTACT
+        count = int(span / LICON_PITCH + 1e-6) + 1
+        first = (x0 + x1) / 2 - (count - 1) * LICON_PITCH / 2
+        for i in range(count):
+            self.square("licon", first + i * LICON_PITCH, y, CONTACT)
+        li0 = first - CONTACT / 2 - 0.08
+        li1 = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
+        self.rect("li", li0, y - 0.125, li1, y + 0.125)
+        span = li1 - li0 - CONTACT
+        count = int(span / MCON_PITCH + 1e-6) + 1
+        first = (li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2
+        for i in range(count):
+            self.square("mcon", first + i * MCON_PITCH, y, CONTACT)
+        m0 = first - CONTACT / 2 - 0.06
+        m1 = first + (count - 1) * MCON_PITCH + CONTACT / 2 + 0.06
+        self.rect("met1", m0, y - STUB / 2, m1, y + STUB / 2)
+        return m0, m1
+
+    def poly_contact(self, x, y):
+        self.square("licon", x, y, CONTACT)
+        self.square("npc", x, y, CONTACT + 2 * NPC_ENCLOSE)
+        self.square("li", x, y, CONTACT + 0.16)
+        self.square("mcon", x, y, CONTACT)
+        self.rect("met1", x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
+
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+def channel(shapes, nets, y0):
+    """Met2 tracks, one per net, from y0 upward. Returns the track heights."""
+    tracks = {}
+    for i, net in enumerate(nets):
+        tracks[net] = y0 + CHANNEL_EDGE + i * TRACK_PITCH
+    top = y0 + 2 * CHANNEL_EDGE + max(len(nets) - 1, 0) * TRACK_PITCH
+    return tracks, top
+
+
+def draw_tracks(shapes, tracks, reach):
+    """Each track runs from x = 0 to the last via on it, and is exported at x = 0."""
+    for net, y in tracks.items():
+        if net not in reach:
+            continue
+        shapes.rect("met2", 0, y - TRACK / 2, reach[net] + 0.2, y + TRACK / 2)
+        shapes.exports.append((net, "met2", y, 0.0))
+
+
+# ----------------------------------------------------------------------------
+# MOS rows
+# ----------------------------------------------------------------------------
+def island(w, l, gates, columns):
+    """One diffusion: gate nets per finger, S/D nets per column (one more)."""
+    assert len(columns) == len(gates) + 1
+    return {"w": snap(w), "l": l, "gates": gates, "columns": columns}
+
+
+def mos_row(kind, wells, local=()):
+    """A row of islands. wells: [(well net or None, [island, ...]), ...].
+
+    Layout from the bottom: tap channel, tap strip, islands, gate bars,
+    S/D and gate channel. Every net but those in local gets a track.
+    """
+    shapes = Shapes()
+    tap_net = {w[0] for w in wells} if kind == "p" else {"VSS"}
+    bottom_nets = sorted(tap_net)
+    bottom, y = channel(shapes, bottom_nets, 0.0)
+    tap_y0 = y + 0.3
+    tap_y1 = tap_y0 + TAP
+    diff_y0 = tap_y1 + TAP_GAP
+    w_max = max(isl["w"] for _, isls in wells for isl in isls)
+    diff_y1 = diff_y0 + w_max
+    bar_y0 = diff_y1 + BAR_GAP
+    bar_y1 = bar_y0 + BAR
+
+    # islands and their columns
+    x = 0.6
+    columns = []             # (x, net, top of the met1 column)
+    gates = []               # (x0, x1, net)
+    well_spans = []
+    for w_index, (well_net, isls) in enumerate(wells):
+        if w_index:
+            x += WELL_GAP + 2 * WELL_ENCLOSE if kind == "p" else ISLAND_GAP
+        x_well0 = x
+        for i_index, isl in enumerate(isls):
+            if i_index:
+                x += ISLAND_GAP
+            x0 = x
+            y1 = diff_y0 + isl["w"]
+            for c, net in enumerate(isl["columns"]):
+                width = END_DIFF if c in (0, len(isl["gates"])) else INNER_DIFF
+                xc = x + width / 2
+                m0, m1 = shapes.contact_column(xc, diff_y0, y1)
+                columns.append((xc, net, m0))
+                x += width
+                if c < len(isl["gates"]):
+                    gates.append((x, x + isl["l"], isl["gates"][c], y1))
+                    x += isl["l"]
+            shapes.rect("diff", x0, diff_y0, x, y1)
+            if kind == "n":
+                shapes.rect("nsdm", x0 - IMPLANT, diff_y0 - IMPLANT, x + IMPLANT, y1 + IMPLANT)
+                shapes.rect("lvtn", x0 - LVTN_ENCLOSE, diff_y0 - LVTN_ENCLOSE,
+                            x + LVTN_ENCLOSE, y1 + LVTN_ENCLOSE)
+        well_spans.append((well_net, x_well0, x))
+        if kind == "p":
+            shapes.rect("psdm", x_well0 - IMPLANT, diff_y0 - IMPLANT, x + IMPLANT, diff_y1 + IMPLANT)
+            shapes.rect("lvtn", x_well0 - LVTN_ENCLOSE, diff_y0 - LVTN_ENCLOSE,
+                        x + LVTN_ENCLOSE, diff_y1 + LVTN_ENCLOSE)
+    width = x + 0.6
+
+    # gates and their bars
+    for gx0, gx1, net, y1 in gates:
+        shapes.rect("poly", gx0, diff_y0 - POLY_END, gx1, bar_y1)
+    groups = []
+    for gx0, gx1, net, _ in gates:
+        if groups and groups[-1][2] == net and gx0 - groups[-1][1] < 3.0:
+            groups[-1][1] = gx1
+        else:
+            groups.append([gx0, gx1, net])
+    for gx0, gx1, net in groups:
+        shapes.rect("poly", gx0, bar_y0, gx1, bar_y1)
+    bar_yc = (bar_y0 + bar_y1) / 2
+
+    # taps along each well (p rows) or along the whole row (n rows)
+    if kind == "p":
+        tap_spans = well_spans
+    else:
+        tap_spans = [("VSS", well_spans[0][1], well_spans[-1][2])]
+    tap_yc = (tap_y0 + tap_y1) / 2
+    for net, x0, x1 in tap_spans:
+        shapes.rect("tap", x0, tap_y0, x1, tap_y1)
+        shapes.rect("nsdm" if kind == "p" else "psdm",
+                    x0 - IMPLANT, tap_y0 - IMPLANT, x1 + IMPLANT, tap_y1 + IMPLANT)
+        shapes.contact_row(x0, x1, tap_yc)
+        if kind == "p":
+            shapes.rect("nwell", x0 - WELL_ENCLOSE, tap_y0 - WELL_ENCLOSE,
+                        x1 + WELL_ENCLOSE, diff_y1 + WELL_ENCLOSE)
+    reach = {}
+    for net, x0, x1 in tap_spans:
+        count = max(2, int((x1 - x0) / TAP_STUB_STEP) + 1)
+        for i in range(count):
+            xs = x0 + 1.0 + i * (x1 - x0 - 2.0) / (count - 1)
+            ys = bottom[net]
+            shapes.rect("met1", xs - STUB / 2, ys - 0.2, xs + STUB / 2, tap_yc)
+            shapes.via1(xs, ys)
+            reach[net] = max(reach.get(net, 0.0), xs)
+    draw_tracks(shapes, bottom, reach)
+    if kind == "n":
+        # the substrate net takes its name from a label on p-tap metal
+        x0 = tap_spans[0][1]
+        shapes.rect("met1pin", x0 + 0.2, tap_yc - 0.1, x0 + 0.6, tap_yc + 0.1)
+        shapes.label("met1pin", "VSS", x0 + 0.4, tap_yc)
+
+    # S/D and gate channel
+    top_nets = []
+    for _, net, _ in columns:
+        if net not in top_nets and net not in local:
+            top_nets.append(net)
+    for _, _, net, _ in gates:
+        if net not in top_nets and net not in local:
+            top_nets.append(net)
+    top, height = channel(shapes, top_nets, bar_y1 + 0.4)
+    reach = {}
+    for xc, net, m0 in columns:
+        if net in local:
+            continue
+        shapes.rect("met1", xc - STUB / 2, m0, xc + STUB / 2, top[net])
+        shapes.via1(xc, top[net])
+        reach[net] = max(reach.get(net, 0.0), xc)
+    for gx0, gx1, net, _ in gates:
+        xc = (gx0 + gx1) / 2
+        shapes.poly_contact(xc, bar_yc)
+        shapes.rect("met1", xc - STUB / 2, bar_yc, xc + STUB / 2, top[net])
+        shapes.via1(xc, top[net])
+        reach[net] = max(reach.get(net, 0.0), xc)
+    draw_tracks(shapes, top, reach)
+
+    shapes.width = width
+    shapes.height = height
+    return shapes
+
+
+def alternate(count, first, second):
+    """Column nets of a multi-finger device, starting with first."""
+    return [first if i % 2 == 0 else second for i in range(count + 1)]
+
+
+def gm_row(name, size, wells, drains):
+    """Input pair A/2 B A/2 with a dummy finger at each end of the row."""
+    w = snap(GM_W * size / GM_FINGERS)
+    half = GM_FINGERS // 2
+    dummy = island(w, GM_L, ["VDDA"], ["VDDA", "VDDA"])
+    a_left = island(w, GM_L, ["VBP"] * half, alternate(half, "VDDA", drains[0]))
+    a_right = island(w, GM_L, ["VBP"] * half, alternate(half, "VDDA", drains[0])[::-1])
+    b = island(w, GM_L, ["VBP"] * GM_FINGERS, alternate(GM_FINGERS, "VDDA", drains[1]))
+    return mos_row("p", [(wells[0], [dummy, a_left]),
+                         (wells[1], [b]),
+                         (wells[0], [a_right, dummy])])
+
+
+def load_row(units=UNITS):
+    """NMOS loads of the units, each pair around its shared source."""
+    islands = []
+    for name, size, _, drains, gate in units:
+        w = snap(LOAD_W * size)
+        order = drains if len(islands) % 2 == 0 else drains[::-1]
+        islands.append(island(w, LOAD_L, [gate, gate], [order[0], "VSS", order[1]]))
+    return mos_row("n", [(None, islands)])
+
+
+def sense_row(prefix, nodes):
+    """Sense devices, wells P | N N | P, with dummies at the row ends."""
+    w = snap(SENSE_W / GM_FINGERS)
+    dummy = island(w, SENSE_L, ["VDDA"], ["VDDA", "VDDA"])
+
+    def device(source):
+        return island(w, SENSE_L, ["VBP"] * GM_FINGERS,
+                      alternate(GM_FINGERS, prefix + "SUM", prefix + source))
+    return mos_row("p", [(nodes[0], [dummy, device("S1A")]),
+                         (nodes[1], [device("S2A"), device("S2B")]),
+                         (nodes[0], [device("S1B"), dummy])])
+
+
+def reference_row(prefix, output, wref, sources):
+    w = snap(wref / GM_FINGERS)
+    dummy = island(w, REF_L, ["VDDA"], ["VDDA", "VDDA"])
+    devices = [island(w, REF_L, ["VBP"] * GM_FINGERS,
+                      alternate(GM_FINGERS, output, prefix + s)) for s in sources]
+    return mos_row("p", [("VCM", [dummy] + devices + [dummy])])
+
+
+def mirror_row(prefix, output, wdiode):
+    """Mirror in ABBA order, then the two-device VCN diode."""
+    w = snap(MIRROR_W / MIRROR_FINGERS)
+    s = prefix + "SUM"
+
+    def device(drain, source):
+        return island(w, MIRROR_L, [s] * MIRROR_FINGERS,
+                      alternate(MIRROR_FINGERS, prefix + source, drain))
+    diode = island(wdiode, DIODE_L, [output, output], [output, prefix + "V1", "VSS"])
+    return mos_row("n", [(None, [device(s, "MDA"), device(output, "MMA"),
+                                 device(output, "MMB"), device(s, "MDB"), diode])],
+                   local=(prefix + "V1",))
+
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+def resistor_block(prefix, wref):
+    """Horizontal res_high_po stripes, right-aligned.
+
+    Long stripes (sense and reference) run from their own source node on the
+    left to VDDA on the right. The mirror chains follow, five segments each,
+    joined by li at alternate ends, and end on VSS on the right.
+    """
+    shapes = Shapes()
+    bottom, y = channel(shapes, ["VDDA", "VSS"], 0.0)
+    ref_res = snap(REF_RES_WL / wref)
+    long_ones = [(prefix + s, SENSE_RES) for s in ("S1A", "S2A", "S1B", "S2B")]
+    long_ones += [(prefix + s, ref_res) for s in ("S3A", "S4A", "S3B", "S4B", "S3C", "S4C")]
+    longest = max(l for _, l in long_ones) + 2 * RES_HEAD
+    x_right = 0.6 + longest + 1.0
+    y0 = y + 0.6 + RPM_SIDE
+    stripes = []             # (y, x_left, x_right)
+
+    def stripe(length, index):
+        yc = y0 + index * RES_PITCH + RES_WIDTH / 2
+        xl = x_right - length - 2 * RES_HEAD
+        shapes.rect("poly", xl, yc - RES_WIDTH / 2, x_right, yc + RES_WIDTH / 2)
+        shapes.rect("polyres", xl + RES_HEAD, yc - RES_WIDTH / 2,
+                    x_right - RES_HEAD, yc + RES_WIDTH / 2)
+        for hx in (xl + RES_HEAD / 2, x_right - RES_HEAD / 2):
+            shapes.rect("licon", hx - RES_LICON / 2, yc - 0.095, hx + RES_LICON / 2, yc + 0.095)
+            shapes.rect("li", hx - RES_LICON / 2, yc - 0.175, hx + RES_LICON / 2, yc + 0.175)
+        stripes.append((yc, xl, x_right))
+        return yc, xl + RES_HEAD / 2, x_right - RES_HEAD / 2
+
+    def head_to_met1(x, yc):
+        shapes.square("mcon", x, yc, CONTACT)
+        shapes.rect("met1", x - 0.2, yc - STUB / 2, x + 0.2, yc + STUB / 2)
+
+    def export_left(net, x, yc):
+        head_to_met1(x, yc)
+        shapes.via1(x, yc)
+        shapes.rect("met2", 0, yc - TRACK / 2, x, yc + TRACK / 2)
+        shapes.exports.append((net, "met2", yc, 0.0))
+
+    index = 0
+    vdda_x = x_right - RES_HEAD / 2
+    vdda_top = 0.0
+    for net, length in long_ones:
+        yc, xl, xr = stripe(length, index)
+        export_left(net, xl, yc)
+        head_to_met1(xr, yc)
+        vdda_top = yc + STUB / 2
+        index += 1
+    shapes.rect("met1", vdda_x - 0.2, bottom["VDDA"], vdda_x + 0.2, vdda_top)
+    shapes.via1(vdda_x, bottom["VDDA"])
+
+    vss_x = x_right + 1.5
+    vss_top = 0.0
+    for chain in ("MDA", "MMA", "MMB", "MDB"):
+        previous = None
+        for segment in range(MIRROR_SEGMENTS):
+            yc, xl, xr = stripe(MIRROR_RES, index)
+            index += 1
+            left_first = segment % 2 == 0
+            if segment == 0:
+                export_left(prefix + chain, xl, yc)
+            else:
+                jx = xl if left_first else xr
+                shapes.rect("li", jx - RES_LICON / 2, previous - 0.175,
+                            jx + RES_LICON / 2, yc + 0.175)
+            if segment == MIRROR_SEGMENTS - 1:
+                head_to_met1(xr, yc)
+                shapes.rect("met1", xr, yc - STUB / 2, vss_x + 0.2, yc + STUB / 2)
+                vss_top = yc + STUB / 2
+            previous = yc
+    shapes.rect("met1", vss_x - 0.2, bottom["VSS"], vss_x + 0.2, vss_top)
+    shapes.via1(vss_x, bottom["VSS"])
+    draw_tracks(shapes, bottom, {"VDDA": vdda_x, "VSS": vss_x})
+
+    # implants over the whole block
+    ys0 = stripes[0][0] - RES_WIDTH / 2 - RPM_SIDE
+    ys1 = stripes[-1][0] + RES_WIDTH / 2 + RPM_SIDE
+    xs0 = min(s[1] for s in stripes) - RPM_END
+    for layer in ("rpm", "psdm", "npc"):
+        shapes.rect(layer, xs0, ys0, x_right + RPM_END, ys1)
+    shapes.width = vss_x + 1.0
+    shapes.height = ys1 + 0.6
+    return shapes
+
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+def cap_pattern():
+    """Unit kinds per array position, dummies around.
+
+    Each kind is (top net, bottom net). Node B takes the middle rows. The
+    floating halves alternate in a checkerboard, so each node's plates swap
+    from unit to unit, and the grounded units of the two sides alternate too.
+    """
+    columns = CAP_COLUMNS
+    rows = {}
+    for node, table in CAP_COUNTS.items():
+        p, n = table["nets"]
+        pairs = ["F"] * table["floating"] + ["G"] * table["grounded"]
+        total = 2 * len(pairs)
+        rows[node] = -(-total // columns)
+    order = []
+    for node in ("A",):
+        order += [node] * (rows[node] // 2)
+    order += ["B"] * rows["B"]
+    order += ["A"] * (rows["A"] - rows["A"] // 2)
+
+    grid = []
+    filled = {node: 0 for node in CAP_COUNTS}
+    for r, node in enumerate(order):
+        table = CAP_COUNTS[node]
+        p, n = table["nets"]
+        count = table["floating"] + table["grounded"]
+        row = []
+        for c in range(0, columns, 2):
+            k = filled[node]
+            filled[node] += 1
+            if k >= count:
+                row += [("VSS", "VSS"), ("VSS", "VSS")]
+                continue
+            # spread the floating pairs evenly among the grounded ones
+            floating = (k * table["floating"]) // count != ((k + 1) * table["floating"]) // count
+            if floating:
+                units = [(p, n), (n, p)]
+            else:
+                units = [(p, "VSS"), (n, "VSS")]
+            if (r + c // 2) % 2:
+                units.reverse()
+            row += units
+        grid.append(row)
+    ring = [("VSS", "VSS")]
+    grid = [ring * (columns + 2)] + [ring + row + ring for row in grid] + [ring * (columns + 2)]
+    return grid
+
+
+def cap_array():
+    """Unit caps with top-plate buses in met4 over each row and bottom-plate
+    buses in met2 below it. Buses leave at the right edge on met4."""
+    shapes = Shapes()
+    u = CAP_UNIT
+    grid = cap_pattern()
+    px = u + CAP_GAP_X
+    py = u + CAP_GAP_Y
+    x_edge = (len(grid[0]) - 1) * px + u + CAP_EDGE
+    for r, row in enumerate(grid):
+        y = CAP_GAP_Y + r * py
+        tops = sorted({t for t, b in row if t != "VSS"})
+        bottoms = sorted({b for t, b in row if b != "VSS"}) + ["VSS"]
+        top_y = {net: y + u * (i + 1) / (len(tops) + 1) for i, net in enumerate(tops)}
+        bottom_y = {net: y - CAP_RING - 0.5 - i * TRACK_PITCH for i, net in enumerate(bottoms)}
+        for c, (top, bottom) in enumerate(row):
+            x = c * px
+            shapes.rect("capm", x, y, x + u, y + u)
+            shapes.rect("met3", x - CAP_RING, y - CAP_RING, x + u + CAP_RING, y + u + CAP_RING)
+            tab = x + u / 2
+            yb = bottom_y[bottom]
+            shapes.rect("met3", tab - CAP_TAB / 2, yb - 0.3, tab + CAP_TAB / 2, y)
+            shapes.square("via2", tab, yb, VIA2)
+            if top != "VSS":
+                yt = top_y[top]
+                count = int((u - 0.6 - VIA3) / VIA3_PITCH + 1e-6) + 1
+                for i in range(count):
+                    for dy in (-0.2, 0.2):
+                        shapes.square("via3", x + 0.3 + VIA3 / 2 + i * VIA3_PITCH, yt + dy, VIA3)
+            else:
+                # dummy: top plate to its own bottom plate through a via3 outside capm
+                dx = x + u / 4
+                for i in range(2):
+                    for j in range(2):
+                        shapes.square("via3", dx - 0.2 + 0.4 * i, y + 0.4 + 0.4 * j, VIA3)
+                shapes.rect("met3", dx - 0.4, y - 1.1, dx + 0.4, y)
+                shapes.square("via3", dx, y - 0.7, VIA3)
+                shapes.rect("met4", dx - 0.4, y - 0.95, dx + 0.4, y + 1.0)
+        for net, yt in top_y.items():
+            shapes.rect("met4", -CAP_RING, yt - CAP_BUS / 2, x_edge + 0.2, yt + CAP_BUS / 2)
+            shapes.exports.append((net, "met4", yt, x_edge))
+        for net, yb in bottom_y.items():
+            shapes.rect("met2", -CAP_RING, yb - TRACK / 2, x_edge, yb + TRACK / 2)
+            shapes.square("via2", x_edge - 0.2, yb, VIA2)
+            shapes.rect("met3", x_edge - 0.4, yb - 0.2, x_edge + 0.4, yb + 0.2)
+            shapes.square("via3", x_edge + 0.2, yb, VIA3)
+            shapes.rect("met4", x_edge, yb - TRACK / 2, x_edge + 0.4, yb + TRACK / 2)
+            shapes.exports.append((net, "met4", yb, x_edge))
+    shapes.width = x_edge + 0.4
+    shapes.height = CAP_GAP_Y + len(grid) * py
+    return shapes, grid
+
+
+# ----------------------------------------------------------------------------
+# Spine field
+# ----------------------------------------------------------------------------
+def spine_field(shapes, exports, x0, top, ports):
+    """Vertical met3 spines, one per net, that the exported tracks reach.
+
+    Nets share a slot where their spans do not overlap. Ports run to the top
+    edge and carry their pin there.
+    """
+    spans = {}
+    for net, layer, y, x in exports:
+        lo, hi = spans.get(net, (y, y))
+        spans[net] = (min(lo, y), max(hi, y))
+    for net in ports:
+        if net in spans:
+            spans[net] = (spans[net][0], top)
+    slots = []               # end of the last span in each slot
+    slot_of = {}
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        lo, hi = spans[net]
+        for i, end in enumerate(slots):
+            if end + SPINE_GAP < lo:
+                slots[i] = hi
+                slot_of[net] = i
+                break
+        else:
+            slots.append(hi)
+            slot_of[net] = len(slots) - 1
+    xs = {net: x0 + FIELD_MARGIN + slot_of[net] * SPINE_PITCH for net in spans}
+    for net, (lo, hi) in spans.items():
+        x = xs[net]
+        shapes.rect("met3", x - SPINE / 2, lo - 0.4, x + SPINE / 2, hi + (0 if net in ports else 0.4))
+    for net, layer, y, x in exports:
+        xs_net = xs[net]
+        if layer == "met2":
+            shapes.rect("met2", xs_net - 0.3, y - TRACK / 2, x, y + TRACK / 2)
+            shapes.square("via2", xs_net, y, VIA2)
+        else:
+            shapes.rect("met4", x, y - TRACK / 2, xs_net + 0.3, y + TRACK / 2)
+            shapes.square("via3", xs_net, y, VIA3)
+    for net in ports:
+        if net in xs:
+            x = xs[net]
+            shapes.rect("met3pin", x - SPINE / 2, top - PIN, x + SPINE / 2, top)
+            shapes.label("met3pin", net, x, top - PIN / 2)
+    return x0 + 2 * FIELD_MARGIN + len(slots) * SPINE_PITCH, xs
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+def device_rows():
+    rows = []
+    for name, size, wells, drains, _ in UNITS:
+        rows.append(gm_row(name, size, wells, drains))
+    rows.append(load_row())
+    for name, nodes, output, wref, wdiode in CMFBS:
+        prefix = name + "."
+        rows.append(mirror_row(prefix, output, wdiode))
+        rows.append(resistor_block(prefix, wref))
+        rows.append(sense_row(prefix, nodes))
+        rows.append(reference_row(prefix, output, wref, ("S3A", "S4A", "S3B")))
+        rows.append(reference_row(prefix, output, wref, ("S4B", "S3C", "S4C")))
+    return rows
+
+
+def assemble(left, rows, ports):
+    """left: the capacitor array or None. rows are stacked to the right of
+    the spine field."""
+    cell = Shapes()
+    exports = []
+    x_field = 0.0
+    if left is not None:
+        exports += cell.place(left, 0.0, 0.0)
+        x_field = left.width
+    heights = [r.height for r in rows]
+    stack = sum(heights) + ROW_GAP * (len(rows) - 1)
+    top = max(stack, left.height if left is not None else 0.0) + 2.0
+    # field width depends on the slots; place rows after a first pass
+    trial = Shapes()
+    y = 0.0
+    row_exports = []
+    for r in rows:
+        row_exports += [(n, l, yy + y, xx) for n, l, yy, xx in r.exports]
+        y += r.height + ROW_GAP
+    x_rows, _ = spine_field(trial, exports + row_exports, x_field, top, ports)
+    y = 0.0
+    for r in rows:
+        exports_r = cell.place(r, x_rows, y)
+        exports += exports_r
+        y += r.height + ROW_GAP
+    spine_field(cell, exports, x_field, top, ports)
+    width = x_rows + max(r.width for r in rows)
+    cell.width, cell.height = width, top
+    return cell
+
+
+def write_gds(shapes, name, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(name)
+    for layer, x0, y0, x1, y1 in shapes.rects:
+        number, datatype = LAYER[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for layer, text, x, y in shapes.labels:
+        number, datatype = LAYER[layer]
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def check_inputs():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("nipaf_bq1.py: PDK_ROOT is not set")
+    tech = pathlib.Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    if not tech.is_file():
+        sys.exit(f"nipaf_bq1.py: no sky130A kit under {pdk} ({tech} is missing)")
+    for name in SCHEMATICS:
+        if not (ROOT / name).is_file():
+            sys.exit(f"nipaf_bq1.py: schematic {name} is missing")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw nipaf_bq1.")
+    parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
+    args = parser.parse_args()
+    check_inputs()
+    array, _ = cap_array()
+    cell = assemble(array, device_rows(), PORTS)
+    write_gds(cell, "nipaf_bq1", args.out)
+    print(f"{args.out}: {cell.width:.1f} x {cell.height:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
