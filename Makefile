@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/nipaf.toml
 BENCHES := ac noise thd psrr wake power pd stability startup junction ripple
 
-.PHONY: all deps tables bench datasheet check test signoff clean crossings
+.PHONY: all deps tables bench datasheet check test signoff clean crossings layout layout-png
 
 all: check
 
@@ -31,6 +31,13 @@ bench: deps
 # datasheet curves, from the runs of the last make signoff
 datasheet: deps
 	$(PYTHON) scripts/plots.py
+
+# first biquad, drawn from its script, and its picture
+layout:
+	$(PYTHON) layout/nipaf_bq1.py
+
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/gds/nipaf_bq1.gds doc/layout_bq1.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -8,7 +8,10 @@ import os
 import pathlib
 import sys
 
-import gdstk
+try:
+    import gdstk
+except ImportError:
+    sys.exit("nipaf_bq1.py: the gdstk package is not installed (pip install gdstk)")
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "nipaf_bq1.gds"
@@ -74,6 +77,7 @@ TRACK         = 0.40     # met2 track width
 TRACK_PITCH   = 0.80
 CHANNEL_EDGE  = 0.70     # channel edge to the nearest track centre
 TAP_STUB_STEP = 20.0
+TOP_TAP_WIDTH = 14.0     # widest finger served by the bottom tap alone
 ROW_GAP       = 2.00
 
 RES_WIDTH     = 0.35
@@ -94,7 +98,7 @@ CAP_GAP_X     = 1.80
 CAP_GAP_Y     = 4.20
 CAP_BUS       = 1.20     # met4 top-plate bus
 CAP_TAB       = 0.60
-CAP_EDGE      = 1.60     # capm to the met3 pads of the bus risers
+CAP_EDGE      = 2.40     # capm to the met3 pads of the bus risers
 
 # ----------------------------------------------------------------------------
 # Circuit sizes (keep in step with cells/nipaf_gm.spice and nipaf_cmfb.spice)
@@ -171,6 +175,8 @@ class Shapes:
             self.rects.append((layer, x0, y0, x1, y1))
 
     def square(self, layer, x, y, size):
+        # centre on 0.01 um so that odd half-sizes still land on the grid
+        x, y = round(x / 0.01) * 0.01, round(y / 0.01) * 0.01
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
@@ -203,7 +209,7 @@ class Shapes:
         """licon column over [y0, y1], li and mcon over it, met1 strip on top."""
         span = y1 - y0 - 2 * 0.12 - CONTACT
         count = int(span / LICON_PITCH + 1e-6) + 1
-        first = (y0 + y1) / 2 - (count - 1) * LICON_PITCH / 2
+        first = round(((y0 + y1) / 2 - (count - 1) * LICON_PITCH / 2) / 0.01) * 0.01
         for i in range(count):
             self.square("licon", x, first + i * LICON_PITCH, CONTACT)
         li0 = first - CONTACT / 2 - 0.08
@@ -211,7 +217,7 @@ class Shapes:
         self.rect("li", x - 0.125, li0, x + 0.125, li1)
         span = li1 - li0 - CONTACT
         count = int(span / MCON_PITCH + 1e-6) + 1
-        first = (li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2
+        first = round(((li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2) / 0.01) * 0.01
         for i in range(count):
             self.square("mcon", x, first + i * MCON_PITCH, CONTACT)
         m0 = first - CONTACT / 2 - 0.06
@@ -223,7 +229,7 @@ class Shapes:
         """licon row along a tap strip, li, mcon and a met1 strip."""
         span = x1 - x0 - 2 * 0.12 - CONTACT
         count = int(span / LICON_PITCH + 1e-6) + 1
-        first = (x0 + x1) / 2 - (count - 1) * LICON_PITCH / 2
+        first = round(((x0 + x1) / 2 - (count - 1) * LICON_PITCH / 2) / 0.01) * 0.01
         for i in range(count):
             self.square("licon", first + i * LICON_PITCH, y, CONTACT)
         li0 = first - CONTACT / 2 - 0.08
@@ -231,7 +237,7 @@ class Shapes:
         self.rect("li", li0, y - 0.125, li1, y + 0.125)
         span = li1 - li0 - CONTACT
         count = int(span / MCON_PITCH + 1e-6) + 1
-        first = (li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2
+        first = round(((li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2) / 0.01) * 0.01
         for i in range(count):
             self.square("mcon", first + i * MCON_PITCH, y, CONTACT)
         m0 = first - CONTACT / 2 - 0.06
@@ -294,15 +300,24 @@ def mos_row(kind, wells, local=()):
     diff_y1 = diff_y0 + w_max
     bar_y0 = diff_y1 + BAR_GAP
     bar_y1 = bar_y0 + BAR
+    # Wide fingers get a second n-tap above the gate bar, because the far edge
+    # of the diffusion would otherwise sit more than 15 um from a tap (LU.3).
+    top_tap = kind == "p" and w_max > TOP_TAP_WIDTH
+    if top_tap:
+        top_tap_y0 = bar_y1 + TAP_GAP
+        top_tap_y1 = top_tap_y0 + TAP
+        channel_y0 = top_tap_y1 + 0.4
+    else:
+        channel_y0 = bar_y1 + 0.4
 
     # islands and their columns
-    x = 0.6
+    x = 1.0
     columns = []             # (x, net, top of the met1 column)
     gates = []               # (x0, x1, net)
     well_spans = []
     for w_index, (well_net, isls) in enumerate(wells):
         if w_index:
-            x += WELL_GAP + 2 * WELL_ENCLOSE if kind == "p" else ISLAND_GAP
+            x += WELL_GAP + 2 * WELL_ENCLOSE + (0.65 if top_tap else 0.0) if kind == "p" else ISLAND_GAP
         x_well0 = x
         for i_index, isl in enumerate(isls):
             if i_index:
@@ -354,9 +369,31 @@ def mos_row(kind, wells, local=()):
         shapes.rect("nsdm" if kind == "p" else "psdm",
                     x0 - IMPLANT, tap_y0 - IMPLANT, x1 + IMPLANT, tap_y1 + IMPLANT)
         shapes.contact_row(x0, x1, tap_yc)
-        if kind == "p":
+        if kind == "p" and not top_tap:
             shapes.rect("nwell", x0 - WELL_ENCLOSE, tap_y0 - WELL_ENCLOSE,
                         x1 + WELL_ENCLOSE, diff_y1 + WELL_ENCLOSE)
+        if top_tap:
+            # li only on the top strip, so the met1 stubs can cross it; li
+            # down both well ends joins it to the bottom strip
+            yc = (top_tap_y0 + top_tap_y1) / 2
+            shapes.rect("tap", x0, top_tap_y0, x1, top_tap_y1)
+            shapes.rect("nsdm", x0 - IMPLANT, top_tap_y0 - IMPLANT, x1 + IMPLANT, top_tap_y1 + IMPLANT)
+            span = x1 - x0 - 2 * 0.12 - CONTACT
+            count = int(span / LICON_PITCH + 1e-6) + 1
+            first = round(((x0 + x1) / 2 - (count - 1) * LICON_PITCH / 2) / 0.01) * 0.01
+            for i in range(count):
+                shapes.square("licon", first + i * LICON_PITCH, yc, CONTACT)
+            li_x0 = first - CONTACT / 2 - 0.08
+            li_x1 = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
+            shapes.rect("li", li_x0, yc - 0.125, li_x1, yc + 0.125)
+            for xe in (x0 - 0.2, x1 + 0.2):
+                shapes.rect("li", xe - 0.125, tap_yc, xe + 0.125, yc + 0.125)
+            shapes.rect("li", x0 - 0.325, tap_yc - 0.125, li_x0 + 0.1, tap_yc + 0.125)
+            shapes.rect("li", li_x1 - 0.1, tap_yc - 0.125, x1 + 0.325, tap_yc + 0.125)
+            shapes.rect("li", x0 - 0.325, yc - 0.125, li_x0 + 0.1, yc + 0.125)
+            shapes.rect("li", li_x1 - 0.1, yc - 0.125, x1 + 0.325, yc + 0.125)
+            shapes.rect("nwell", x0 - 0.325 - WELL_ENCLOSE, tap_y0 - WELL_ENCLOSE,
+                        x1 + 0.325 + WELL_ENCLOSE, top_tap_y1 + WELL_ENCLOSE)
     reach = {}
     for net, x0, x1 in tap_spans:
         count = max(2, int((x1 - x0) / TAP_STUB_STEP) + 1)
@@ -381,7 +418,7 @@ def mos_row(kind, wells, local=()):
     for _, _, net, _ in gates:
         if net not in top_nets and net not in local:
             top_nets.append(net)
-    top, height = channel(shapes, top_nets, bar_y1 + 0.4)
+    top, height = channel(shapes, top_nets, channel_y0)
     reach = {}
     for xc, net, m0 in columns:
         if net in local:
@@ -749,7 +786,7 @@ def assemble(left, rows, ports):
         exports += exports_r
         y += r.height + ROW_GAP
     spine_field(cell, exports, x_field, top, ports)
-    width = x_rows + max(r.width for r in rows)
+    width = x_rows + max((r.width for r in rows), default=0.0)
     cell.width, cell.height = width, top
     return cell
 
