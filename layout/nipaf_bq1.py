@@ -594,51 +594,46 @@ def resistor_block(prefix, wref):
 # Capacitor array
 # ----------------------------------------------------------------------------
 def cap_pattern():
-    """Unit kinds per array position, dummies around.
+    """Unit kinds per array position, with a ring of dummies around.
 
-    Each kind is (top net, bottom net). Node B takes the middle rows. The
-    floating halves alternate in a checkerboard, so each node's plates swap
-    from unit to unit, and the grounded units of the two sides alternate too.
+    Each kind is (top net, bottom net), and units come in pairs of the two
+    sides. Node B takes the middle rows. Pair slots are ranked along
+    diagonals, so that the floating pairs spread over rows and columns, and
+    the order within a pair alternates from one pair of its kind to the next.
+    The floating halves therefore swap plates evenly.
     """
-    columns = CAP_COLUMNS
+    pairs_per_row = CAP_COLUMNS // 2
     rows = {}
     for node, table in CAP_COUNTS.items():
-        p, n = table["nets"]
-        pairs = ["F"] * table["floating"] + ["G"] * table["grounded"]
-        total = 2 * len(pairs)
-        rows[node] = -(-total // columns)
-    order = []
-    for node in ("A",):
-        order += [node] * (rows[node] // 2)
-    order += ["B"] * rows["B"]
-    order += ["A"] * (rows["A"] - rows["A"] // 2)
+        count = table["floating"] + table["grounded"]
+        rows[node] = -(-count // pairs_per_row)
+    order = ["A"] * (rows["A"] // 2) + ["B"] * rows["B"] + ["A"] * (rows["A"] - rows["A"] // 2)
 
     grid = []
-    filled = {node: 0 for node in CAP_COUNTS}
+    seen = {node: 0 for node in CAP_COUNTS}
+    placed = {(node, floating): 0 for node in CAP_COUNTS for floating in (False, True)}
     for r, node in enumerate(order):
         table = CAP_COUNTS[node]
         p, n = table["nets"]
         count = table["floating"] + table["grounded"]
+        i = seen[node]
+        seen[node] += 1
         row = []
-        for c in range(0, columns, 2):
-            k = filled[node]
-            filled[node] += 1
-            if k >= count:
+        for pc in range(pairs_per_row):
+            rank = ((pc + 2 * i) % pairs_per_row) * rows[node] + i
+            if rank >= count:
                 row += [("VSS", "VSS"), ("VSS", "VSS")]
                 continue
-            # spread the floating pairs evenly among the grounded ones
-            floating = (k * table["floating"]) // count != ((k + 1) * table["floating"]) // count
-            if floating:
-                units = [(p, n), (n, p)]
-            else:
-                units = [(p, "VSS"), (n, "VSS")]
-            if (r + c // 2) % 2:
+            floating = (rank * table["floating"]) // count != ((rank + 1) * table["floating"]) // count
+            units = [(p, n), (n, p)] if floating else [(p, "VSS"), (n, "VSS")]
+            if placed[node, floating] % 2:
                 units.reverse()
+            placed[node, floating] += 1
             row += units
         grid.append(row)
     ring = [("VSS", "VSS")]
-    grid = [ring * (columns + 2)] + [ring + row + ring for row in grid] + [ring * (columns + 2)]
-    return grid
+    width = CAP_COLUMNS + 2
+    return [ring * width] + [ring + row + ring for row in grid] + [ring * width]
 
 
 def cap_array():
