@@ -145,7 +145,7 @@ CAP_COUNTS = {
     "A": {"nets": ("AP", "AN"),     "floating": 27, "grounded": 55},
     "B": {"nets": ("OUTP", "OUTN"), "floating": 3,  "grounded": 9},
 }
-CAP_COLUMNS = 12
+CAP_COLUMNS = 14
 
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUTP", "OUTN", "AP", "AN",
          "VBP", "VCM", "VCNA", "VCNB", "VGA", "VGB"]
@@ -597,8 +597,9 @@ def cap_pattern():
     """Unit kinds per array position, with a ring of dummies around.
 
     Each kind is (top net, bottom net), and units come in pairs of the two
-    sides. Node B takes the middle rows. Pair slots are ranked along
-    diagonals, so that the floating pairs spread over rows and columns, and
+    sides. Node B takes the middle rows. Pair slots are ranked row by row,
+    each row shifted by three slots, so that the floating pairs spread over
+    rows and columns, and
     the order within a pair alternates from one pair of its kind to the next.
     The floating halves therefore swap plates evenly.
     """
@@ -620,7 +621,7 @@ def cap_pattern():
         seen[node] += 1
         row = []
         for pc in range(pairs_per_row):
-            rank = ((pc + 2 * i) % pairs_per_row) * rows[node] + i
+            rank = i * pairs_per_row + (pc + 3 * i) % pairs_per_row
             if rank >= count:
                 row += [("VSS", "VSS"), ("VSS", "VSS")]
                 continue
