@@ -21,27 +21,27 @@ SCHEMATICS = ["cells/nipaf_bq1.spice", "cells/nipaf_gm.spice", "cells/nipaf_cmfb
 # GDS layers
 # ----------------------------------------------------------------------------
 LAYER = {
-    "nwell":  (64, 20),
-    "diff":   (65, 20),
-    "tap":    (65, 44),
-    "poly":   (66, 20),
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
     "polyres": (66, 13),
-    "licon":  (66, 44),
-    "li":     (67, 20),
-    "mcon":   (67, 44),
-    "met1":   (68, 20),
-    "via1":   (68, 44),
-    "met2":   (69, 20),
-    "via2":   (69, 44),
-    "met3":   (70, 20),
-    "via3":   (70, 44),
-    "met4":   (71, 20),
-    "rpm":    (86, 20),
-    "capm":   (89, 44),
-    "nsdm":   (93, 44),
-    "psdm":   (94, 20),
-    "npc":    (95, 20),
-    "lvtn":   (125, 44),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "rpm":     (86, 20),
+    "capm":    (89, 44),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "lvtn":    (125, 44),
     "met1pin": (68, 16),
     "met3pin": (70, 16),
 }
@@ -49,76 +49,76 @@ LAYER = {
 # ----------------------------------------------------------------------------
 # Geometry (um)
 # ----------------------------------------------------------------------------
-GRID          = 0.005
+GRID            = 0.005
 
-CONTACT       = 0.17     # licon and mcon
-LICON_PITCH   = 0.34
-MCON_PITCH    = 0.36
-VIA1          = 0.15
-VIA2          = 0.20
-VIA3          = 0.20
-VIA3_PITCH    = 0.40
+CONTACT         = 0.17       # licon and mcon
+LICON_PITCH     = 0.34
+MCON_PITCH      = 0.36
+VIA1            = 0.15
+VIA2            = 0.20
+VIA3            = 0.20
+VIA3_PITCH      = 0.40
 
-END_DIFF      = 0.45     # diffusion past the last gate, with a contact column
-INNER_DIFF    = 0.60     # diffusion between two gates
-ISLAND_GAP    = 1.00     # between islands in one well
-WELL_GAP      = 1.50     # between wells of different nets
-WELL_ENCLOSE  = 0.25
-IMPLANT       = 0.125
-LVTN_ENCLOSE  = 0.18
-POLY_END      = 0.13
-BAR_GAP       = 0.60     # diffusion to gate bar
-BAR           = 0.50
-NPC_ENCLOSE   = 0.10
-TAP           = 0.45
-TAP_GAP       = 0.60     # tap strip to diffusion
-STUB          = 0.32     # met1 contact column and stub width
-TRACK         = 0.40     # met2 track width
-TRACK_PITCH   = 0.80
-CHANNEL_EDGE  = 0.70     # channel edge to the nearest track centre
-TAP_STUB_STEP = 20.0
-TOP_TAP_WIDTH = 14.0     # widest finger served by the bottom tap alone
-ROW_GAP       = 2.00
+END_DIFF        = 0.45       # diffusion past the last gate, with a contact column
+INNER_DIFF      = 0.60       # diffusion between two gates
+ISLAND_GAP      = 1.00       # between islands in one well
+WELL_GAP        = 1.50       # between wells of different nets
+WELL_ENCLOSE    = 0.25
+IMPLANT         = 0.125
+LVTN_ENCLOSE    = 0.18
+POLY_END        = 0.13
+BAR_GAP         = 0.60       # diffusion to gate bar
+BAR             = 0.50
+NPC_ENCLOSE     = 0.10
+TAP             = 0.45
+TAP_GAP         = 0.60       # tap strip to diffusion
+STUB            = 0.32       # met1 contact column and stub width
+TRACK           = 0.40       # met2 track width
+TRACK_PITCH     = 0.80
+CHANNEL_EDGE    = 0.70       # channel edge to the nearest track centre
+TAP_STUB_STEP   = 20.0
+TOP_TAP_WIDTH   = 14.0       # widest finger served by the bottom tap alone
+ROW_GAP         = 2.00
 
-RES_WIDTH     = 0.35
-RES_HEAD      = 2.08
-RES_LICON     = 2.00
-RES_PITCH     = 1.20
-RPM_SIDE      = 0.46
-RPM_END       = 0.20
+RES_WIDTH       = 0.35
+RES_HEAD        = 2.08
+RES_LICON       = 2.00
+RES_PITCH       = 1.20
+RPM_SIDE        = 0.46
+RPM_END         = 0.20
 
-SPINE         = 0.60     # met3 spine width
-SPINE_PITCH   = 1.20
-SPINE_GAP     = 1.00     # interval gap between two spines in one slot
-FIELD_MARGIN  = 1.50
-PIN           = 2.00
+SPINE           = 0.60       # met3 spine width
+SPINE_PITCH     = 1.20
+SPINE_GAP       = 1.00       # interval gap between two spines in one slot
+FIELD_MARGIN    = 1.50
+PIN             = 2.00
 
-CAP_RING      = 0.20     # met3 bottom plate past capm
-CAP_GAP_X     = 1.80
-CAP_GAP_Y     = 4.20
-CAP_BUS       = 1.20     # met4 top-plate bus
-CAP_TAB       = 0.60
-CAP_EDGE      = 2.40     # capm to the met3 pads of the bus risers
+CAP_RING        = 0.20       # met3 bottom plate past capm
+CAP_GAP_X       = 1.80
+CAP_GAP_Y       = 4.20
+CAP_BUS         = 1.20       # met4 top-plate bus
+CAP_TAB         = 0.60
+CAP_EDGE        = 2.40       # capm to the met3 pads of the bus risers
 
 # ----------------------------------------------------------------------------
 # Circuit sizes (keep in step with cells/nipaf_gm.spice and nipaf_cmfb.spice)
 # ----------------------------------------------------------------------------
-GM_W          = 100.0    # per side at size 1, ten fingers
-GM_L          = 8.0
-GM_FINGERS    = 10
-LOAD_W        = 2.0
-LOAD_L        = 16.0
+GM_W            = 100.0      # per side at size 1, ten fingers
+GM_L            = 8.0
+GM_FINGERS      = 10
+LOAD_W          = 2.0
+LOAD_L          = 16.0
 
-SENSE_W       = 100.0
-SENSE_L       = 8.0
-REF_L         = 8.0
-MIRROR_W      = 12.0
-MIRROR_L      = 12.0
-MIRROR_FINGERS = 2
-DIODE_L       = 20.0
-SENSE_RES     = 118.0
-REF_RES_WL    = 11800.0  # reference resistor length times wref
-MIRROR_RES    = 59.0
+SENSE_W         = 100.0
+SENSE_L         = 8.0
+REF_L           = 8.0
+MIRROR_W        = 12.0
+MIRROR_L        = 12.0
+MIRROR_FINGERS  = 2
+DIODE_L         = 20.0
+SENSE_RES       = 118.0
+REF_RES_WL      = 11800.0    # reference resistor length times wref
+MIRROR_RES      = 59.0
 MIRROR_SEGMENTS = 5
 
 # units: name, size, wells (INP INN), drains (OUTN OUTP), load gate
@@ -140,12 +140,12 @@ CMFBS = [
 # ----------------------------------------------------------------------------
 # Units per floating half and per grounded side. cells/nipaf_bq1.spice holds
 # one instance per unit, in the same counts.
-CAP_UNIT = 22.4
+CAP_UNIT        = 22.4
 CAP_COUNTS = {
     "A": {"nets": ("AP", "AN"),     "floating": 27, "grounded": 55},
     "B": {"nets": ("OUTP", "OUTN"), "floating": 3,  "grounded": 9},
 }
-CAP_COLUMNS = 14
+CAP_COLUMNS     = 14
 
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUTP", "OUTN", "AP", "AN",
          "VBP", "VCM", "VCNA", "VCNB", "VGA", "VGB"]
@@ -153,6 +153,13 @@ PORTS = ["VDDA", "VSS", "INP", "INN", "OUTP", "OUTN", "AP", "AN",
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def centred(start, end, pitch):
+    """Centres of as many contacts as fit in [start, end], on a 0.01 um grid."""
+    count = int((end - start - CONTACT) / pitch + 1e-6) + 1
+    first = round(((start + end) / 2 - (count - 1) * pitch / 2) / 0.01) * 0.01
+    return [first + i * pitch for i in range(count)]
 
 
 # ----------------------------------------------------------------------------
@@ -205,44 +212,28 @@ class Shapes:
         self.rect("met3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
         self.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    def contact_column(self, x, y0, y1, diffusion=True):
-        """licon column over [y0, y1], li and mcon over it, met1 strip on top."""
-        span = y1 - y0 - 2 * 0.12 - CONTACT
-        count = int(span / LICON_PITCH + 1e-6) + 1
-        first = round(((y0 + y1) / 2 - (count - 1) * LICON_PITCH / 2) / 0.01) * 0.01
-        for i in range(count):
-            self.square("licon", x, first + i * LICON_PITCH, CONTACT)
-        li0 = first - CONTACT / 2 - 0.08
-        li1 = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
-        self.rect("li", x - 0.125, li0, x + 0.125, li1)
-        span = li1 - li0 - CONTACT
-        count = int(span / MCON_PITCH + 1e-6) + 1
-        first = round(((li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2) / 0.01) * 0.01
-        for i in range(count):
-            self.square("mcon", x, first + i * MCON_PITCH, CONTACT)
-        m0 = first - CONTACT / 2 - 0.06
-        m1 = first + (count - 1) * MCON_PITCH + CONTACT / 2 + 0.06
-        self.rect("met1", x - STUB / 2, m0, x + STUB / 2, m1)
-        return m0, m1
+    def contact_strip(self, along0, along1, across, vertical):
+        """licon, li, mcon and met1 over a diffusion column or a tap strip.
+        Returns the ends of the met1 strip."""
+        def place(layer, at):
+            self.square(layer, *((across, at) if vertical else (at, across)), CONTACT)
 
-    def contact_row(self, x0, x1, y):
-        """licon row along a tap strip, li, mcon and a met1 strip."""
-        span = x1 - x0 - 2 * 0.12 - CONTACT
-        count = int(span / LICON_PITCH + 1e-6) + 1
-        first = round(((x0 + x1) / 2 - (count - 1) * LICON_PITCH / 2) / 0.01) * 0.01
-        for i in range(count):
-            self.square("licon", first + i * LICON_PITCH, y, CONTACT)
-        li0 = first - CONTACT / 2 - 0.08
-        li1 = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
-        self.rect("li", li0, y - 0.125, li1, y + 0.125)
-        span = li1 - li0 - CONTACT
-        count = int(span / MCON_PITCH + 1e-6) + 1
-        first = round(((li0 + li1) / 2 - (count - 1) * MCON_PITCH / 2) / 0.01) * 0.01
-        for i in range(count):
-            self.square("mcon", first + i * MCON_PITCH, y, CONTACT)
-        m0 = first - CONTACT / 2 - 0.06
-        m1 = first + (count - 1) * MCON_PITCH + CONTACT / 2 + 0.06
-        self.rect("met1", m0, y - STUB / 2, m1, y + STUB / 2)
+        def band(layer, a0, a1, half):
+            if vertical:
+                self.rect(layer, across - half, a0, across + half, a1)
+            else:
+                self.rect(layer, a0, across - half, a1, across + half)
+
+        licons = centred(along0 + 0.12, along1 - 0.12, LICON_PITCH)
+        for at in licons:
+            place("licon", at)
+        li0, li1 = licons[0] - CONTACT / 2 - 0.08, licons[-1] + CONTACT / 2 + 0.08
+        band("li", li0, li1, 0.125)
+        mcons = centred(li0, li1, MCON_PITCH)
+        for at in mcons:
+            place("mcon", at)
+        m0, m1 = mcons[0] - CONTACT / 2 - 0.06, mcons[-1] + CONTACT / 2 + 0.06
+        band("met1", m0, m1, STUB / 2)
         return m0, m1
 
     def poly_contact(self, x, y):
@@ -256,7 +247,7 @@ class Shapes:
 # ----------------------------------------------------------------------------
 # Channels
 # ----------------------------------------------------------------------------
-def channel(shapes, nets, y0):
+def channel(nets, y0):
     """Met2 tracks, one per net, from y0 upward. Returns the track heights."""
     tracks = {}
     for i, net in enumerate(nets):
@@ -292,7 +283,7 @@ def mos_row(kind, wells, local=()):
     shapes = Shapes()
     tap_net = {w[0] for w in wells} if kind == "p" else {"VSS"}
     bottom_nets = sorted(tap_net)
-    bottom, y = channel(shapes, bottom_nets, 0.0)
+    bottom, y = channel(bottom_nets, 0.0)
     tap_y0 = y + 0.3
     tap_y1 = tap_y0 + TAP
     diff_y0 = tap_y1 + TAP_GAP
@@ -327,7 +318,7 @@ def mos_row(kind, wells, local=()):
             for c, net in enumerate(isl["columns"]):
                 width = END_DIFF if c in (0, len(isl["gates"])) else INNER_DIFF
                 xc = x + width / 2
-                m0, m1 = shapes.contact_column(xc, diff_y0, y1)
+                m0, m1 = shapes.contact_strip(diff_y0, y1, xc, vertical=True)
                 columns.append((xc, net, m0))
                 x += width
                 if c < len(isl["gates"]):
@@ -368,7 +359,7 @@ def mos_row(kind, wells, local=()):
         shapes.rect("tap", x0, tap_y0, x1, tap_y1)
         shapes.rect("nsdm" if kind == "p" else "psdm",
                     x0 - IMPLANT, tap_y0 - IMPLANT, x1 + IMPLANT, tap_y1 + IMPLANT)
-        shapes.contact_row(x0, x1, tap_yc)
+        shapes.contact_strip(x0, x1, tap_yc, vertical=False)
         if kind == "p" and not top_tap:
             shapes.rect("nwell", x0 - WELL_ENCLOSE, tap_y0 - WELL_ENCLOSE,
                         x1 + WELL_ENCLOSE, diff_y1 + WELL_ENCLOSE)
@@ -378,13 +369,11 @@ def mos_row(kind, wells, local=()):
             yc = (top_tap_y0 + top_tap_y1) / 2
             shapes.rect("tap", x0, top_tap_y0, x1, top_tap_y1)
             shapes.rect("nsdm", x0 - IMPLANT, top_tap_y0 - IMPLANT, x1 + IMPLANT, top_tap_y1 + IMPLANT)
-            span = x1 - x0 - 2 * 0.12 - CONTACT
-            count = int(span / LICON_PITCH + 1e-6) + 1
-            first = round(((x0 + x1) / 2 - (count - 1) * LICON_PITCH / 2) / 0.01) * 0.01
-            for i in range(count):
-                shapes.square("licon", first + i * LICON_PITCH, yc, CONTACT)
-            li_x0 = first - CONTACT / 2 - 0.08
-            li_x1 = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
+            licons = centred(x0 + 0.12, x1 - 0.12, LICON_PITCH)
+            for xl in licons:
+                shapes.square("licon", xl, yc, CONTACT)
+            li_x0 = licons[0] - CONTACT / 2 - 0.08
+            li_x1 = licons[-1] + CONTACT / 2 + 0.08
             shapes.rect("li", li_x0, yc - 0.125, li_x1, yc + 0.125)
             for xe in (x0 - 0.2, x1 + 0.2):
                 shapes.rect("li", xe - 0.125, tap_yc, xe + 0.125, yc + 0.125)
@@ -418,7 +407,7 @@ def mos_row(kind, wells, local=()):
     for _, _, net, _ in gates:
         if net not in top_nets and net not in local:
             top_nets.append(net)
-    top, height = channel(shapes, top_nets, channel_y0)
+    top, height = channel(top_nets, channel_y0)
     reach = {}
     for xc, net, m0 in columns:
         if net in local:
@@ -444,7 +433,7 @@ def alternate(count, first, second):
     return [first if i % 2 == 0 else second for i in range(count + 1)]
 
 
-def gm_row(name, size, wells, drains):
+def gm_row(size, wells, drains):
     """Input pair A/2 B A/2 with a dummy finger at each end of the row."""
     w = snap(GM_W * size / GM_FINGERS)
     half = GM_FINGERS // 2
@@ -460,7 +449,7 @@ def gm_row(name, size, wells, drains):
 def load_row(units=UNITS):
     """NMOS loads of the units, each pair around its shared source."""
     islands = []
-    for name, size, _, drains, gate in units:
+    for _, size, _, drains, gate in units:
         w = snap(LOAD_W * size)
         order = drains if len(islands) % 2 == 0 else drains[::-1]
         islands.append(island(w, LOAD_L, [gate, gate], [order[0], "VSS", order[1]]))
@@ -513,7 +502,7 @@ def resistor_block(prefix, wref):
     joined by li at alternate ends, and end on VSS on the right.
     """
     shapes = Shapes()
-    bottom, y = channel(shapes, ["VDDA", "VSS"], 0.0)
+    bottom, y = channel(["VDDA", "VSS"], 0.0)
     ref_res = snap(REF_RES_WL / wref)
     long_ones = [(prefix + s, SENSE_RES) for s in ("S1A", "S2A", "S1B", "S2B")]
     long_ones += [(prefix + s, ref_res) for s in ("S3A", "S4A", "S3B", "S4B", "S3C", "S4C")]
@@ -743,8 +732,8 @@ def spine_field(shapes, exports, x0, top, ports):
 # ----------------------------------------------------------------------------
 def device_rows():
     rows = []
-    for name, size, wells, drains, _ in UNITS:
-        rows.append(gm_row(name, size, wells, drains))
+    for _, size, wells, drains, _ in UNITS:
+        rows.append(gm_row(size, wells, drains))
     rows.append(load_row())
     for name, nodes, output, wref, wdiode in CMFBS:
         prefix = name + "."
