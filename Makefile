@@ -4,6 +4,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/nipaf.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise thd psrr wake power pd stability startup junction ripple
 
 .PHONY: all deps tables bench datasheet check test signoff clean crossings layout layout-png
@@ -21,7 +22,7 @@ tables: deps
 	$(PYTHON) scripts/tables.py
 
 # whole-filter benches at one corner, with the results table
-bench: deps
+bench: deps layout
 	@rm -rf build/signoff/nipaf.sim.*
 	@for b in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; \
@@ -33,7 +34,7 @@ datasheet: deps
 	$(PYTHON) scripts/plots.py
 
 # first biquad, drawn from its script, and its picture
-layout:
+layout: deps
 	$(PYTHON) layout/nipaf_bq1.py
 
 layout-png: layout
@@ -42,10 +43,15 @@ layout-png: layout
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+# every configuration in signoff/, then the open items, whatever the verdicts
+signoff: deps layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 check: test signoff
 
@@ -57,7 +63,7 @@ CROSSINGS_JOBS    ?= 2
 
 # A missed row makes signoff sim exit 1. The loop goes on regardless, because
 # the record lists misses and failures with the rest.
-crossings: deps
+crossings: deps layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@git rev-parse --short HEAD > build/crossings/revision
 	@git diff --quiet HEAD || echo "with uncommitted changes" >> build/crossings/revision
