@@ -57,7 +57,10 @@ The macro has eight pins.
    * - VCM
      - output
      - VDDA - V_FB (0.72 V at tt); VDD in power-down
-     - input common-mode reference for the driving stage, gate load only
+     - input common-mode reference for the driving stage, gate load only.
+       The driving stage's output common mode must follow VCM through a
+       loop of at least 10 kHz bandwidth, because the supply ripple that
+       VCM carries must reach both inputs alike (section 3).
    * - PD
      - input
      - CMOS, 0 or VDD

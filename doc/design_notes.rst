@@ -5,9 +5,11 @@
 NIPAF design notes
 ==================
 
-Each note records a failure that a simulation showed while the first cut of
-the filter was built, its cause and the fix that is now in the cells. Figures
-are schematic figures from ngspice runs at the typical corner unless stated.
+Each note records a failure that a simulation showed while the filter was
+built, its cause and the fix that is now in the cells. Figures are schematic
+figures from ngspice runs at the typical corner unless stated. Notes 1 to 4
+come from the first cut, notes 5 and 6 from the mismatch work and the layout
+of nipaf_bq1.
 
 1. Filter core
 --------------
@@ -41,8 +43,9 @@ are schematic figures from ngspice runs at the typical corner unless stated.
    the size and the damping unit) settled 10 mV below VCM, which pushed the
    largest well forward bias at ss and 70 C to 200.4 mV. nipaf_cmfb takes the
    reference width as a parameter, and node B uses a narrower reference than
-   node A (126 um against 128 um in the present sense, note 3.3). All nodes
-   then sit within 2.4 mV of VCM at tt and 70 C.
+   node A (126 um against 128 um in the sense of note 3.3). All nodes then
+   sat within 2.4 mV of VCM at tt and 70 C. The CMFB of note 5.1 sets wref
+   and the VCN diode width per instance for the same reason.
 
 2. Bias and reference
 ---------------------
@@ -174,3 +177,63 @@ are schematic figures from ngspice runs at the typical corner unless stated.
    a copy with VDDA held at VDD, not as the difference of two 25 uA currents.
    pfet_01v8_hvt at W 0.42 um with L 0.5 or 0.6 um has no valid model at ss,
    so those sizes are not used.
+
+5. Mismatch
+-----------
+
+5.1 Node common modes moved by the CMFB mirror and the loads
+   Over 30 fixed-seed mismatch samples at fast, 0.81 V, 70 C the node pairs'
+   common modes spread with a sigma of 5.8 mV to 10.5 mV about VCM, and the
+   differential offsets reached 21 mV inside and 37 mV at the output. A
+   current error at VCN moves the node by that error over the sense
+   transconductance, which the degenerated sense pair of note 3.3 kept at
+   about 1.7 uS, so the W/L 2/8 sense mirror (2.5 % sigma) dominated. The
+   sense pair now carries a whole unit current with two unit devices per side
+   (3.4 uS). The mirror is two W/L 12/12 devices per side over 275 kOhm of
+   res_high_po (160 mV), the VCN diode is two W/L wdiode/20 devices in series
+   (the models stop at L = 20 um), and the unit loads are W/L 2/16, the old
+   density at four times the area. The node sigma is now 1.5 mV to 1.9 mV,
+   the differential offsets' sigma 5.9 mV, and the output noise fell from
+   97 uVrms to 74 uVrms. Switching each group's mismatch off in turn gave
+   what is left per node: mirror 0.6 mV to 1.2 mV, reference pair 0.8 mV to
+   0.9 mV, sense pair 0.6 mV to 0.7 mV, VCN diode and loads 0.4 mV to 0.5 mV
+   each, input pairs 0.3 mV.
+
+5.2 Degenerated loads cost distortion
+   Loads and VCN diode degenerated alike with res_high_po halved the offsets
+   again and brought the noise to 55 uVrms, but the lower load transconductance
+   took 3 dB to 5 dB off the common-mode loop gain between 1 kHz and 10 kHz and
+   THD at slow rose by 2 dB, even with the sections re-centred. A larger
+   diode current for phase margin did the same (-35 dB), and a W/L 16/16
+   mirror pulled the SUM pole into the loop of node B (37 degrees). Neither
+   was kept.
+
+5.3 THD follows V_FB
+   With the CMFB and loads mended, THD over the 30 samples at slow tracked V_FB
+   with a correlation of -0.94, about 0.18 dB per mV. With the mismatch of the
+   bias, VCM and power-down blocks switched off, the worst of 30 at slow was
+   -40.8 dB and the least V_SD 115.5 mV.
+
+6. Layout of nipaf_bq1
+----------------------
+
+6.1 Contact spacing from rounding
+   Contacts placed at computed centres rounded unevenly onto the 5 nm grid
+   and gave mcon spacings of 0.185 um. Contact centres are now placed on a
+   10 nm grid.
+
+6.2 Latch-up spacing on the integrating unit
+   The 20 um fingers of the doubled integrating unit left the top of the
+   diffusion more than 15 um from the tap strip below it (LU.3 in Magic). A
+   second n-tap strip runs above the gate bar, and those wells are spaced
+   0.65 um further apart.
+
+6.3 Capacitor bus risers
+   The met3 pads where the array's buses rise sat 1.2 um from the capm
+   (capm.11, capm.2b_a). They now sit 2.4 um away.
+
+6.4 Unit size of the capacitor array
+   A 20 um MIM unit could not round node B's small parts (3 pF floating
+   halves, 9 pF grounded) within 5 %. The unit is 22.4 um (1018 fF at tt), and
+   node A's and node B's totals fall within 0.5 % of the schematic values.
+

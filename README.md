@@ -59,7 +59,7 @@ notes (doc/design_notes.rst) every design failure met so far.
 | VSS | ground | 0 V | |
 | INP, INN | input | VCM ± 50 mV each side | 200 mVpp differential full scale through 10 kOhm per side; in power-down held at or above the active VCM level, or released |
 | OUTP, OUTN | output | VCM ± 50 mV each side | 2 pF each; held at VDD in power-down |
-| VCM | output | VDDA − V_FB (0.72 V at tt), VDD in power-down | input common-mode reference for the driving stage, gate load only |
+| VCM | output | VDDA − V_FB (0.72 V at tt), VDD in power-down | input common-mode reference for the driving stage, gate load only; the driving stage's output common mode must follow VCM through a loop of at least 10 kHz bandwidth |
 | PD | input | CMOS, 0 or VDD | high powers the macro down |
 
 ## Sign-off
