@@ -214,6 +214,17 @@ of nipaf_bq1.
    bias, VCM and power-down blocks switched off, the worst of 30 at slow was
    -40.8 dB and the least V_SD 115.5 mV.
 
+5.4 A lower-offset bias loop moves V_FB with temperature
+   A bias loop whose comparator sets the 2x current against a full-current
+   copy of the 1x (only a sixteenth of the residual reaches the loop node),
+   with replicas of four times the area, brought the V_FB sigma at fast,
+   0.81 V, 70 C from 6.6 mV to 1.7 mV in runs of that design. Centred so that
+   the worst sample at 70 C stays near 192 mV, V_FB fell to about 161 mV at
+   slow, 0 C, because it follows n/(n-1) U_T (1.18 to 1 from 0 C to 70 C),
+   and THD at slow then spread from -42.5 dB to -34.8 dB. That loop is not
+   in this revision. Holding both rows needs a V_FB term that falls with
+   temperature, or distortion removed elsewhere.
+
 6. Layout of nipaf_bq1
 ----------------------
 
@@ -236,4 +247,3 @@ of nipaf_bq1.
    A 20 um MIM unit could not round node B's small parts (3 pF floating
    halves, 9 pF grounded) within 5 %. The unit is 22.4 um (1018 fF at tt), and
    node A's and node B's totals fall within 0.5 % of the schematic values.
-

@@ -126,6 +126,40 @@ run.
        deck with the hold level set to 0 V, run once); 44.7 nA with the
        driving stage released (row met at fast)
 
+   * - C1
+     - Mismatch moves the node common modes (CMFB mirror W/L 2/8, loads W/L
+       1/8) and V_FB (bias comparator mirror, VCM copy): forward bias at 70 C
+       reached 220.6 mV and THD -38.8 dB at slow over 30 samples.
+     - serious
+     - CMFB sense pair at a whole unit current, degenerated W/L 12/12 mirror,
+       larger VCN diode and loads (design notes, section 5.1). The V_FB part
+       is not mended in this revision (section 5.4).
+     - junction bench and thd bench, 30 samples at every corner
+     - node common-mode sigma 1.5 mV to 1.9 mV (was 5.8 mV to 10.5 mV);
+       forward bias 208.7 mV and THD -38.5 dB worst, both pending
+   * - C2
+     - PSRR depends on the driving stage: 28 dB to 31 dB with the inputs
+       held.
+     - serious
+     - The driving stage's common mode must follow VCM through a loop of at
+       least 10 kHz (pin table). The bench fixture does so.
+     - psrr bench, 30 samples; psrr_held_db reported
+     - 46.8 dB worst (slow)
+   * - C3
+     - The passive crossings leave the cutoff window.
+     - serious
+     - None within the kit's devices without trim. Recorded and listed.
+     - make crossings (doc/crossings.rst)
+     - 13.23 kHz and 6.79 kHz, run before the CMFB and layout changes
+   * - C4
+     - The start-up row has no upper bound, so the loop's second stable
+       state passes it.
+     - moderate
+     - Release bench from VBL at VSS, and rows bounding the settled current
+       to 50 nA to 1200 nA on both start-up benches.
+     - startup and startup_release benches
+     - 528 nA to 677 nA on both
+
 2. Observations from the first cut
 ----------------------------------
 

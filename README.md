@@ -22,34 +22,39 @@ nipaf_vcm  ── VCM = VDDA − V_FB ── CMFB reference and VCM pin
 
 ## Results
 
-The table gives the specification's rows. Every figure is a schematic figure
-(transistors with junction areas and estimated wire loads, no extracted layout,
-no model) from the run `signoff run signoff/nipaf.toml` of this revision; its
-last line read SIGNOFF OPEN, with the parts not built yet (the model, the
-layout of nipaf_bq1, the planted faults and the crossings) on the pending list.
-Every row measured on the transistors is met at every corner on the schematic.
-The corners are tt (0.9 V, 27 C), slow (ss, 0.81 V, 0 C) and fast (ff, 0.99 V,
-70 C).
+The table gives the specification's rows from the run `signoff run
+signoff/nipaf.toml` of this revision, whose last line read SIGNOFF OPEN. The
+first biquad, nipaf_bq1, is simulated from Magic's extraction of its drawn
+layout in every bench. The other blocks are schematic (transistors with
+junction areas and estimated wire loads), and no figure comes from the model.
+Each figure is the worst over the three corners and, where the row has them,
+over 30 fixed-seed mismatch samples per corner. `signoff run
+signoff/nipaf_bq1.toml` read SIGNOFF PASS (DRC, LVS, extraction, the section's
+natural frequency and the planted layout fault).
 
-| Row | Limit | tt | slow | fast | Source |
+| Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 9.55 kHz | 8.40 kHz | 11.14 kHz | schematic |
-| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.30 dB | 0.26 dB | 0.48 dB | schematic |
-| PSRR at 1 kHz, worst of 30 samples | 40 dB min | 48.0 dB | 46.9 dB | 51.4 dB | schematic |
-| THD at 200 mVpp, 1 kHz | -40 dB max | -43.6 dB | -43.0 dB | -44.0 dB | schematic |
-| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 97.4 uVrms | 93.6 uVrms | 100.6 uVrms | schematic |
-| Wake-up amplitude error | 0.5 dB max | 0.0001 dB | 0.0000 dB | 0.0000 dB | schematic |
-| Wake-up common-mode error | 10 mV max | 1.3 mV | 1.4 mV | 1.2 mV | schematic |
-| Active power | 40 uW max | 17.8 uW | | | schematic |
-| Power-down current | 100 nA max | | | 42.2 nA | schematic |
-| Least phase margin | 45 deg min | 73.3 deg | 75.1 deg | 71.5 deg | schematic |
-| Bias current after a 10 ms ramp | 50 nA min | 577 nA | 528 nA | 677 nA | schematic |
-| Well forward bias at 70 C | 200 mV max | 192.8 mV | 193.2 mV | 197.3 mV | schematic |
-| Model cutoff against transistors | 3 % max | | | | model not built |
+| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.20 kHz (9.44 kHz at tt, 11.31 kHz at fast) | slow | extracted core | met |
+| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.22 dB at tt, 0.35 dB | slow | extracted core | met |
+| PSRR at 1 kHz, 30 samples | 40 dB min | 46.8 dB | slow | extracted core | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -38.5 dB (-39.6 dB at tt, -41.2 dB at fast) | slow | extracted core | missed, pending |
+| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 74.8 uVrms | fast | extracted core | met |
+| Wake-up amplitude error | 0.5 dB max | 0.009 dB | slow | extracted core | met |
+| Wake-up common-mode error | 10 mV max | 8.7 mV | slow | extracted core | met |
+| Active power | 40 uW max | 22.2 uW | tt | extracted core | met |
+| Power-down current | 100 nA max | 65.0 nA | fast | extracted core | met |
+| Least phase margin | 45 deg min | 57.8 deg | fast | extracted core | met |
+| Bias current after a 10 ms ramp | 50 nA min (1200 nA max, own row) | 528 nA to 677 nA | slow, fast | extracted core | met |
+| Bias current after release from VBL at VSS (own row) | 50 nA to 1200 nA | 528 nA to 677 nA | slow, fast | extracted core | met |
+| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 208.7 mV | fast, 0.81 V | extracted core | missed, pending |
+| Power-down current, driver released (own row) | 100 nA max | 68.8 nA | fast | extracted core | met |
+| Model cutoff against transistors | 3 % max | | | | model not built, pending |
+| 1 MHz square ripple (stretch), 30 samples | 30 dB min | 56.3 dB | slow | extracted core | met |
 
 The datasheet (doc/datasheet.rst) has the curves and the block summary, the
-design review (doc/design_review.rst) the reviewed failing cases, and the design
-notes (doc/design_notes.rst) every design failure met so far.
+design review (doc/design_review.rst) the reviewed failing cases, the design
+notes (doc/design_notes.rst) every design failure met so far, and
+doc/crossings.rst the record of `make crossings`.
 
 ## Pins
 
@@ -79,9 +84,9 @@ packages in requirements.txt with pip):
 | Command | What it does |
 |---|---|
 | `make bench CORNER=tt` | the whole filter's benches at one corner (tt, slow or fast) through `signoff sim`, then their results tables; a few minutes |
-| `make check` | the project's test command: the pytest tests of the measurement code, then `signoff run signoff/nipaf.toml` whole, then signoff/pending |
+| `make check` | the project's test command: the pytest tests, then `make layout`, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
 
-`make tables` regenerates the device tables in tables/ and `make datasheet`
+`make layout` draws nipaf_bq1 into build/gds/ and `make layout-png` redraws doc/layout_bq1.png from it. `make crossings` runs the block benches at the crossings. `make tables` regenerates the device tables in tables/ and `make datasheet`
 redraws the datasheet's curves from the last sign-off run. `.ci/run` installs
 what it needs and runs `make check`.
 
