@@ -28,6 +28,25 @@ end
 let vfwd_wake_mv = 1000*vfwd_max
 echo "vfwd_wake_mv = $&vfwd_wake_mv"
 
+* the same over pair common modes, without the tone's swing
+let vfwd_cm = vecmax((vdda - (v(inp) + v(inn))/2)*awake)
+foreach pair a1 b1 a2
+  let vfwd = vecmax((vdda - (v(xdut.xcore.{$pair}p) + v(xdut.xcore.{$pair}n))/2)*awake)
+  if vfwd gt vfwd_cm
+    let vfwd_cm = vfwd
+  end
+end
+let vfwd = vecmax((vdda - (v(outp) + v(outn))/2)*awake)
+if vfwd gt vfwd_cm
+  let vfwd_cm = vfwd
+end
+let vfwd = vecmax((vdda - v(vcm))*awake)
+if vfwd gt vfwd_cm
+  let vfwd_cm = vfwd
+end
+let vfwd_wake_cm_mv = 1000*vfwd_cm
+echo "vfwd_wake_cm_mv = $&vfwd_wake_cm_mv"
+
 linearize v(outp) v(outn)
 let vod = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn))/2
