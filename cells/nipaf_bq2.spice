@@ -23,19 +23,20 @@ xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
 xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb wref=82.3 wdiode=2.3
 xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=88.0 wdiode=3.15
 
-* node A, 62.4 pF per side
+* node A, 62.1 pF per side
 * floating halves with opposite bottom plates, grounded share a third,
-* centred on 9.55 kHz at tt by a fit of the section's response
-xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=69.8 l=69.8
-xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=69.8 l=69.8
-xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=101.9 l=101.9
-xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=101.9 l=101.9
+* centred by a fit of the section's response, then trimmed with the
+* unit of nipaf_bq1 after extraction
+xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=69.61 l=69.61
+xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=69.61 l=69.61
+xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=101.63 l=101.63
+xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=101.63 l=101.63
 
-* node B, 78.1 pF per side
-xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=74.0 l=74.0
-xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=74.0 l=74.0
-xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=114.1 l=114.1
-xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=114.1 l=114.1
+* node B, 77.7 pF per side
+xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=73.80 l=73.80
+xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=73.80 l=73.80
+xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=113.79 l=113.79
+xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=113.79 l=113.79
 
 * wells, drains, bottom plates and wiring (estimate)
 * Each unit's input wells are about 1100 um^2 each (0.12 pF) and its drains

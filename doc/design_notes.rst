@@ -245,5 +245,15 @@ of nipaf_bq1.
 
 6.4 Unit size of the capacitor array
    A 20 um MIM unit could not round node B's small parts (3 pF floating
-   halves, 9 pF grounded) within 5 %. The unit is 22.4 um (1018 fF at tt), and
-   node A's and node B's totals fall within 0.5 % of the schematic values.
+   halves, 9 pF grounded) within 5 %. The unit was made 22.4 um (1018 fF at
+   tt), which put node A's and node B's totals within 0.5 % of the schematic
+   values.
+
+6.5 Cutoff moved by the extraction
+   With the extracted nipaf_bq1 in the filter the cutoff fell from 9.58 kHz
+   to 9.44 kHz at tt (8.20 kHz slow, 11.31 kHz fast), so the slow corner kept
+   9.3 % of margin to the window and the fast corner 10.5 %. The unit is now
+   22.34 um and the capacitors of nipaf_bq2 are scaled alike (0.54 % less
+   capacitance). The ac bench on the extracted filter then gave 9.49 kHz
+   (tt), 8.24 kHz (slow) and 11.37 kHz (fast), 9.9 % inside the window at
+   both ends.

@@ -140,7 +140,7 @@ CMFBS = [
 # ----------------------------------------------------------------------------
 # Units per floating half and per grounded side. cells/nipaf_bq1.spice holds
 # one instance per unit, in the same counts.
-CAP_UNIT        = 22.4
+CAP_UNIT        = 22.34
 CAP_COUNTS = {
     "A": {"nets": ("AP", "AN"),     "floating": 27, "grounded": 55},
     "B": {"nets": ("OUTP", "OUTN"), "floating": 3,  "grounded": 9},
