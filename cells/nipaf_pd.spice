@@ -107,12 +107,12 @@ xsh     SENSE HOLD  VSS   VSS   sky130_fd_pr__nfet_01v8      w=1     l=0.25  nf=
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * VBP fall boost
-* About 2 I more pulls VBP down until SENSE rises, because the clamped wells
+* About 4 I more pulls VBP down until SENSE rises, because the clamped wells
 * leave the whole gate capacitance on VBP and the slow corner wakes too late.
 xfs     VBP   SENSEB fb   VSS   sky130_fd_pr__nfet_01v8      w=1     l=0.25  nf=1
 + ad=0.29  as=0.29  pd=2.58  ps=2.58
-xfn     fb    VNB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=32    l=4     nf=2
-+ ad=8  as=8  pd=34  ps=34
+xfn     fb    VNB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=64    l=4     nf=4
++ ad=16  as=16  pd=68  ps=68
 
 * buffer to the VDD rail
 xb1p    SENSEB SENSE VDD  VDD   sky130_fd_pr__pfet_01v8      w=1     l=0.25  nf=1
