@@ -98,7 +98,7 @@ xhn     HOLD  VNB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=16    l=16
 * VBP detector
 * Half a unit with its well on VDDA carries about 0.2 I at the working VBP,
 * against I/16 from the quarter-unit sink, so SENSE rises when VBP is within
-* about 40 mV of its final level and sits within 10 mV of VDDA after.
+* about 40 mV of its final level and then sits about 10 mV below VDDA.
 xsp     SENSE VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt  w=50    l=8     nf=5
 + ad=25  as=25  pd=55  ps=55
 xsn     SENSE VNB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=16
