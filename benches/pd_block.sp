@@ -61,13 +61,15 @@ vsleep  pds   0     pulse(0 {vdd} 1u 10n 10n 1 2)
 * ----------------------------------------------------------------------------
 * Active: PD falls, VDDA carries 25 uA
 * ----------------------------------------------------------------------------
-* Every node is held at its active level through 100 kOhm.
+* Every node is held at its active level through 100 kOhm. VNB and VBP sit
+* at their working levels (0.4 V and VDD - 0.4 V at tt), which the clamp
+* release reads as a settled loop.
 vdda    vdd_a 0     {vdd}
 xact    vdd_a 0 pdw pdb_a vdda_a vbp_a vcm_a vnb_a vcna1_a vcnb1_a vcna2_a vcnb2_a
 + a1p_a a1n_a b1p_a b1n_a a2p_a a2n_a outp_a outn_a nipaf_pd
 xfa     0 vdda_a vbp_a vcm_a vnb_a vcna1_a vcnb1_a vcna2_a vcnb2_a
 + a1p_a a1n_a b1p_a b1n_a a2p_a a2n_a outp_a outn_a fixture
-+ nfight=0.6 pfight=0.4 cfight=0.36 rkill=100k rclamp=100k
++ nfight=0.4 pfight=0.4 cfight=0.36 rkill=100k rclamp=100k
 * VDDA floats until the header turns on, 1 GOhm defines it
 cvdda_a vdda_a 0    100p
 rvdda_a vdda_a 0    1e9
@@ -77,13 +79,25 @@ iload   vdda_a 0    pwl(0 0 2u 0 3u 25u)
 * Active leakage of the released switches
 * ----------------------------------------------------------------------------
 * VDDA is held at VDD, so the header carries no current and the supply
-* current is the off-leakage of the inverter, pull-ups and clamps.
+* current is the off-leakage of the inverter, pull-ups and clamps, with the
+* bias current of the clamp release. VBP and VNB come from diode copies of
+* the bias loop's at 0.58 uA, on their own rail, so that the release sees
+* the working levels at every corner.
 vddr    vdd_r 0     {vdd}
 xrun    vdd_r 0 pdw pdb_r vdd_r vbp_r vcm_r vnb_r vcna1_r vcnb1_r vcna2_r vcnb2_r
 + a1p_r a1n_r b1p_r b1n_r a2p_r a2n_r outp_r outn_r nipaf_pd
 xfr     0 vdd_r vbp_r vcm_r vnb_r vcna1_r vcnb1_r vcna2_r vcnb2_r
 + a1p_r a1n_r b1p_r b1n_r a2p_r a2n_r outp_r outn_r fixture
-+ nfight=0.6 pfight=0.4 cfight=0.36 rkill=100k rclamp=100k
++ nfight=0.4 pfight=0.4 cfight=0.36 rkill=1e12 rclamp=100k
+
+vfixr   fix_r 0     {vdd}
+vwellr  well_r 0    {vdd-0.18}
+xdbp    vbp_r vbp_r fix_r well_r sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
++ ad=50 as=50 pd=110 ps=110
+ibp     vbp_r 0     0.58u
+xdnb    vnb_r vnb_r 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=16
++ ad=8 as=8 pd=17 ps=17
+inb     fix_r vnb_r 0.145u
 
 * ----------------------------------------------------------------------------
 * Power-down against 1 uA on each kill and 100 nA on each clamp
