@@ -29,7 +29,7 @@ bdiff IDIFF VSS v = i(von) - i(vop)
 .control
 set num_threads=1
 op
-let id_ua = 1e6*@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_ua = 1e6*(@m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xm1b.msky130_fd_pr__pfet_01v8_lvt[id])
 let vfb_mv = 1000*(v(vdda) - v(vcm))
 echo "id_ua = $&id_ua"
 echo "vfb_mv = $&vfb_mv"
