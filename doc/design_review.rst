@@ -159,6 +159,17 @@ run.
        to 50 nA to 1200 nA on both start-up benches.
      - startup and startup_release benches
      - 528 nA to 677 nA on both
+   * - C5
+     - During wake-up the wells see 0.25 V to 0.31 V of forward bias for
+       tens of microseconds (reported by the wake bench, not a row).
+     - moderate
+     - Node clamps, output clamps and the VCM pull-up released only once
+       VBP has settled, with a boost on VBP's fall (design notes,
+       section 2.6).
+     - wake bench (vfwd_wake_cm_mv, reported), 30 samples at slow and fast
+     - 182 mV, 177 mV and 196 mV at tt, slow and fast, equal to the settled
+       forward bias; 206.7 mV worst of 30 at fast, which is that sample's
+       settled level
 
 2. Observations from the first cut
 ----------------------------------
@@ -168,8 +179,7 @@ oscillated once the whole filter loaded its node (design notes, section 2.1),
 which the bias block bench alone could not show. The wake bench showed a
 forward bias of up to 0.57 V after PD falls, from a fourfold overshoot of the
 bias current. A weaker start-up kick brought it to 0.25 V to 0.31 V across
-the corners (design notes, section 2.5). The rest comes from the nodes
-undershooting VCM while the CMFBs pull them down from VDD, and it is still
-above V_FB. The
-distortion was first set by the common-mode ripple of the bulk-driven sense
-(design notes, section 3.3), which no finding above named.
+the corners (design notes, section 2.5), and the clamp release of case C5
+removed the rest. The distortion was first set by the common-mode ripple of
+the bulk-driven sense (design notes, section 3.3), which no finding above
+named.
