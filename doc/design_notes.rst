@@ -245,6 +245,17 @@ of nipaf_bq1.
    in this revision. Holding both rows needs a V_FB term that falls with
    temperature, or distortion removed elsewhere.
 
+5.5 THD met by a margin of hundredths of a decibel
+   After the capacitors were re-centred (note 6.5) and the clamp release of
+   note 2.6 was added, the sign-off run gave -40.00 dB worst of 30 at slow
+   (-41.3 dB at tt, -42.6 dB at fast), against -38.5 dB before. The forward
+   bias at fast, 0.81 V, 70 C went the other way, from 208.7 mV (32 of 180
+   runs over) to 209.3 mV (50 of 180), and its worst sample moved from
+   number 15 to number 2. The devices added to nipaf_pd come first in the
+   netlist and change every sample's mismatch draw, so part of both changes
+   is the new draw and not the design. The THD row holds on this draw by
+   0.004 dB, and the V_FB trade of note 5.4 is still open.
+
 6. Layout of nipaf_bq1
 ----------------------
 

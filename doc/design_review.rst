@@ -136,7 +136,7 @@ run.
        is not mended in this revision (section 5.4).
      - junction bench and thd bench, 30 samples at every corner
      - node common-mode sigma 1.5 mV to 1.9 mV (was 5.8 mV to 10.5 mV);
-       forward bias 208.7 mV and THD -38.5 dB worst, both pending
+       forward bias 209.3 mV worst (pending); THD -40.00 dB worst, met
    * - C2
      - PSRR depends on the driving stage: 28 dB to 31 dB with the inputs
        held.
@@ -150,7 +150,7 @@ run.
      - serious
      - None within the kit's devices without trim. Recorded and listed.
      - make crossings (doc/crossings.rst)
-     - 13.23 kHz and 6.79 kHz, run before the CMFB and layout changes
+     - 13.55 kHz and 6.93 kHz, listed as open
    * - C4
      - The start-up row has no upper bound, so the loop's second stable
        state passes it.

@@ -60,9 +60,10 @@ def noise_density():
 
 
 def thd_spectrum():
+    # the THD row runs mismatch samples only, so the first sample stands in
     figure, axis = plt.subplots(figsize=(8, 5))
     for corner in CORNERS:
-        t, (v,) = measure.read_wrdata(RUNS / "thd" / corner / "thd.dat", count=1)
+        t, (v,) = measure.read_wrdata(RUNS / "thd" / f"{corner}_sample_1" / "thd.dat", count=1)
         times, values = measure.window(t, v, t[-1] - 10e-3, t[-1])
         uniform = np.linspace(times[0], times[-1], 2 ** 14, endpoint=False)
         sampled = np.interp(uniform, times, values)
@@ -70,7 +71,7 @@ def thd_spectrum():
         freq = np.fft.rfftfreq(len(sampled), uniform[1] - uniform[0])
         level = 20 * np.log10(spectrum / spectrum.max() + 1e-12)
         thd = measure.thd_db(t, v, 1e3, 10)
-        axis.plot(freq / 1e3, level, label=f"{corner}: THD {thd:.1f} dB")
+        axis.plot(freq / 1e3, level, label=f"{corner}, sample 1: THD {thd:.1f} dB")
     axis.set_xlim(0, 10)
     axis.set_ylim(-120, 5)
     finish(axis, "frequency (kHz)", "level against the 1 kHz tone (dB)")

@@ -23,7 +23,8 @@ nipaf_vcm  ── VCM = VDDA − V_FB ── CMFB reference and VCM pin
 ## Results
 
 The table gives the specification's rows from the run `signoff run
-signoff/nipaf.toml` of this revision, whose last line read SIGNOFF OPEN. The
+signoff/nipaf.toml` of this revision's netlists. With this revision's
+pending list its last line reads SIGNOFF OPEN. The
 first biquad, nipaf_bq1, is simulated from Magic's extraction of its drawn
 layout in every bench. The other blocks are schematic (transistors with
 junction areas and estimated wire loads), and no figure comes from the model.
@@ -34,26 +35,27 @@ natural frequency and the planted layout fault).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.20 kHz (9.44 kHz at tt, 11.31 kHz at fast) | slow | extracted core | met |
-| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.22 dB at tt, 0.35 dB | slow | extracted core | met |
-| PSRR at 1 kHz, 30 samples | 40 dB min | 46.8 dB | slow | extracted core | met |
-| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -38.5 dB (-39.6 dB at tt, -41.2 dB at fast) | slow | extracted core | missed, pending |
-| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 74.8 uVrms | fast | extracted core | met |
-| Wake-up amplitude error | 0.5 dB max | 0.009 dB | slow | extracted core | met |
-| Wake-up common-mode error | 10 mV max | 8.7 mV | slow | extracted core | met |
-| Active power | 40 uW max | 22.2 uW | tt | extracted core | met |
-| Power-down current | 100 nA max | 65.0 nA | fast | extracted core | met |
-| Least phase margin | 45 deg min | 57.8 deg | fast | extracted core | met |
+| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.24 kHz (9.49 kHz at tt, 11.37 kHz at fast) | slow | extracted core | met |
+| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.21 dB at tt, 0.34 dB | slow | extracted core | met |
+| PSRR at 1 kHz, 30 samples | 40 dB min | 47.9 dB | slow | extracted core | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.00 dB (-41.3 dB at tt, -42.6 dB at fast) | slow | extracted core | met, by 0.004 dB |
+| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 74.7 uVrms | fast | extracted core | met |
+| Wake-up amplitude error | 0.5 dB max | 0.020 dB | slow | extracted core | met |
+| Wake-up common-mode error | 10 mV max | 5.1 mV | slow | extracted core | met |
+| Active power | 40 uW max | 22.3 uW | tt | extracted core | met |
+| Power-down current | 100 nA max | 65.8 nA | fast | extracted core | met |
+| Least phase margin | 45 deg min | 57.6 deg | fast | extracted core | met |
 | Bias current after a 10 ms ramp | 50 nA min (1200 nA max, own row) | 528 nA to 677 nA | slow, fast | extracted core | met |
 | Bias current after release from VBL at VSS (own row) | 50 nA to 1200 nA | 528 nA to 677 nA | slow, fast | extracted core | met |
-| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 208.7 mV | fast, 0.81 V | extracted core | missed, pending |
-| Power-down current, driver released (own row) | 100 nA max | 68.8 nA | fast | extracted core | met |
+| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 209.3 mV (50 of 180 runs over) | fast, 0.81 V | extracted core | missed, pending |
+| Power-down current, driver released (own row) | 100 nA max | 69.6 nA | fast | extracted core | met |
 | Model cutoff against transistors | 3 % max | | | | model not built, pending |
-| 1 MHz square ripple (stretch), 30 samples | 30 dB min | 56.3 dB | slow | extracted core | met |
+| 1 MHz square ripple (stretch), 30 samples | 30 dB min | 54.7 dB | slow | extracted core | met |
 
-The datasheet (doc/datasheet.rst) has the curves and the block summary, the
-design review (doc/design_review.rst) the reviewed failing cases, the design
-notes (doc/design_notes.rst) every design failure met so far, and
+The datasheet (doc/datasheet.rst) has the corner figures, the curves, the
+crossings, the layout and the block summary, the design review
+(doc/design_review.rst) the reviewed failing cases, the design notes
+(doc/design_notes.rst) every design failure met so far, and
 doc/crossings.rst the record of `make crossings`.
 
 ## Pins
