@@ -61,9 +61,9 @@ vsleep  pds   0     pulse(0 {vdd} 1u 10n 10n 1 2)
 * ----------------------------------------------------------------------------
 * Active: PD falls, VDDA carries 25 uA
 * ----------------------------------------------------------------------------
-* Every node is held at its active level through 100 kOhm. VNB and VBP sit
-* at their working levels (0.4 V and VDD - 0.4 V at tt), which the clamp
-* release reads as a settled loop.
+* Every node is held at its active level through 100 kOhm. VNB sits at
+* 0.4 V, near its working level, because at 0.6 V the clamp release reads
+* the loop as unsettled and hunts.
 vdda    vdd_a 0     {vdd}
 xact    vdd_a 0 pdw pdb_a vdda_a vbp_a vcm_a vnb_a vcna1_a vcnb1_a vcna2_a vcnb2_a
 + a1p_a a1n_a b1p_a b1n_a a2p_a a2n_a outp_a outn_a nipaf_pd
@@ -98,6 +98,8 @@ ibp     vbp_r 0     0.58u
 xdnb    vnb_r vnb_r 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=16
 + ad=8 as=8 pd=17 ps=17
 inb     fix_r vnb_r 0.145u
+vvcmr   vcml_r 0    {vdd-0.4}
+rvcmr   vcm_r vcml_r 100k
 
 * ----------------------------------------------------------------------------
 * Power-down against 1 uA on each kill and 100 nA on each clamp
