@@ -103,17 +103,18 @@ of nipaf_bq1.
    about 0.4 V in some 10 us, and the gate-to-well capacitance of every unit
    and CMFB device carried that fall into VCM and the node wells. The node
    clamps, the output clamps and the VCM pull-up are now released by REL, a
-   flag that rises only when a half-unit PMOS on VBP outweighs a
-   sixteenth-unit sink on VNB, that is, when VBP is within about 40 mV of
-   its working level. A copy of the start-up pull-up holds the flag low
-   while the loop currents are still leakage. With the wells clamped, the
-   whole gate capacitance stays on VBP, which then fell so slowly that the
-   slow corner released at 565 us and its common-mode error in the window
-   reached 32.9 mV. A boost of about four unit currents pulls VBP down until
-   the flag rises, and the slow corner now releases at about 483 us. The
-   largest forward bias over the pair common modes during wake-up is the
-   settled one (182 mV, 177 mV and 196 mV), and the wake-up common-mode
-   error at slow fell from 8.7 mV to 5.1 mV (6.8 mV worst of 30 samples).
+   flag that rises only when a half-unit PMOS on VBP outweighs a sink of a
+   sixteenth of the bias current on VNB, that is, when VBP is within about
+   40 mV of its working level. A copy of the start-up pull-up holds the flag
+   low while the loop currents are still leakage. With the wells clamped,
+   the whole gate capacitance stays on VBP, which then fell so slowly that
+   the slow corner released at 565 us and its common-mode error in the
+   window reached 32.9 mV. A boost of about four times the bias current
+   pulls VBP down until the flag rises, and the slow corner now releases at
+   about 483 us. The largest forward bias over the pair common modes during
+   wake-up is the settled one (182 mV, 177 mV and 196 mV), and the wake-up
+   common-mode error at slow fell from 8.7 mV to 5.1 mV (6.8 mV worst of 30
+   samples).
 
 3. Distortion
 -------------
