@@ -7,7 +7,7 @@ CONFIG := signoff/nipaf.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise thd psrr wake power pd stability startup junction ripple
 
-.PHONY: all deps tables bench datasheet check test signoff clean crossings layout layout-png
+.PHONY: all deps tables bench model datasheet check test signoff clean crossings layout layout-png
 
 all: check
 
@@ -28,6 +28,12 @@ bench: deps layout
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; \
 	done
 	@awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/nipaf.sim.*/spec/table.md
+
+# state-space model at one corner, against the transistor filter, with its curves
+model: deps layout
+	@rm -rf build/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) scripts/model_curves.py build/model/$(CORNER)/spec/model/$(CORNER) build/model/$(CORNER)/model_$(CORNER).png
 
 # datasheet curves, from the runs of the last make signoff
 datasheet: deps
