@@ -29,8 +29,9 @@ bench: deps layout
 	done
 	@awk 'FNR <= 2 && NR > 2 { next } { print }' build/signoff/nipaf.sim.*/spec/table.md
 
-# datasheet curves, from the runs of the last make signoff
+# characteristics table and curves, from the runs of the last make signoff
 datasheet: deps
+	$(PYTHON) scripts/characteristics.py
 	$(PYTHON) scripts/plots.py
 
 # first biquad, drawn from its script, and its picture

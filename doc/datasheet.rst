@@ -13,20 +13,70 @@ a fourth-order Butterworth Gm-C low-pass with a 10 kHz cutoff that runs from
 the 0.81 V to 0.99 V supply it shares with the DSP, over 0 C to 70 C. Two
 cascaded biquads, the low-Q section first, are built from one bulk-driven
 pseudo-differential unit on pfet_01v8_lvt in weak inversion. The cutoff is
-held without trim by a fixed-transconductance bias: a 1x and a 2x replica of
+held without trim by a fixed-transconductance bias. A 1x and a 2x replica of
 the unit's input device, with the 2x well I R_B above the 1x well, force the
 replica's bulk transconductance to ln 2 / R_B against res_high_po. Every unit
 runs at the replica's current density, well voltage and drain voltage.
 
-All figures in this datasheet come from ngspice runs of the transistor
-netlist in which the first biquad, nipaf_bq1, is Magic's extraction of its
-drawn layout and the other blocks are schematic (junction areas and
-estimated wire loads). Unless a figure names another run, it comes from the
-run ``signoff run signoff/nipaf.toml`` of this revision's netlists, whose
-last line reads SIGNOFF OPEN with this revision's list of open items. No figure comes from a model.
+::
 
-2. Pins
--------
+           VDD ──┤header├── VDDA (switched rail)               PD ──► nipaf_pd
+                                                                 (header, kills, clamps)
+  INP ─10k─┐   ┌────────────┐      ┌────────────┐
+           ├──►│ nipaf_bq1  │─────►│ nipaf_bq2  │──┬──► OUTP (2 pF)
+  INN ─10k─┘   │ Q 0.541    │      │ Q 1.306    │  └──► OUTN (2 pF)
+               └──▲──────▲──┘      └──▲──────▲──┘
+                  │ CMFB ×2│          │ CMFB ×2│      one CMFB per node pair
+  nipaf_bias ── VBP (diode copy of the fixed-gmb loop) ── gates of every unit
+  nipaf_vcm  ── VCM = VDDA − V_FB ── CMFB reference and VCM pin
+
+NIPAF has no logic, so no logic bench or digital flow exists for it. PD acts
+on the analog blocks directly.
+
+Figures tagged extracted come from ngspice runs of the transistor netlist in
+which the first biquad, nipaf_bq1, is Magic's extraction of its drawn layout
+and the other blocks are schematic (junction areas and estimated wire loads).
+Unless a figure names another run, it comes from the run ``signoff run
+signoff/nipaf.toml`` whose revision the table of section 3 names. That run's
+last line read SIGNOFF OPEN, and its open rows are marked in that table.
+
+The blocks are hand-written SPICE subcircuits. Their currents at tt are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Current at tt
+   * - nipaf_bias
+     - fixed-gmb loop (1x and 2x replicas, drain cascodes, current
+       comparator, start-up, overcurrent release) and the diode that drives
+       the unit gate line VBP
+     - 3.0 uA with nipaf_vcm
+   * - nipaf_vcm
+     - VCM = VDDA - V_FB from half the bias current through res_high_po
+     - included above
+   * - nipaf_gm
+     - unit transconductor, W/L 100/8 input pair, lvt NMOS loads W/L 2/16
+     - 1.16 uA at size 1
+   * - nipaf_cmfb
+     - bulk-sensing CMFB with degenerated sense and reference pairs and a
+       degenerated W/L 12/12 mirror, one per node pair
+     - about 2 uA (sum of its branch currents at the operating point)
+   * - nipaf_bq1, nipaf_bq2
+     - biquads, Q 0.541 and 1.306, MIM integrating capacitors; nipaf_bq1
+       is drawn (section 8)
+     -
+   * - nipaf_pd
+     - header, PD inverter, kills, clamps and the clamp release
+     - leakage, and the release's bias
+   * - nipaf_core, nipaf
+     - the blocks with their loop-break pins, and the macro that joins them
+     - 24.7 uA in all
+
+2. Pins and interface requirements
+----------------------------------
 
 The macro has eight pins.
 
@@ -48,194 +98,81 @@ The macro has eight pins.
    * - INP, INN
      - input
      - VCM +/-50 mV each side
-     - full scale 200 mVpp differential, driven through 10 kOhm per side. In
-       power-down the driving stage must hold them at or above the active VCM
-       level, or release them (high impedance). A driver output at 0 V
-       forward-biases the input wells and draws tens of microamperes.
+     - full scale 200 mVpp differential, driven through 10 kOhm per side
    * - OUTP, OUTN
      - output
-     - VCM +/-50 mV each side
-     - for 2 pF each (the ADC sampling stage); held at VDD in power-down
+     - VCM +/-50 mV each side; VDD in power-down
+     - for 2 pF each (the ADC sampling stage)
    * - VCM
      - output
      - VDDA - V_FB (0.72 V at tt); VDD in power-down
-     - input common-mode reference for the driving stage, gate load only.
-       The driving stage's output common mode must follow VCM through a
-       loop of at least 10 kHz bandwidth, because the supply ripple that
-       VCM carries must reach both inputs alike (section 3).
+     - input common-mode reference for the driving stage, gate load only
    * - PD
      - input
      - CMOS, 0 or VDD
      - high powers the macro down
 
-3. Electrical characteristics
------------------------------
-
-The table below gives each row of the specification at the three corners:
-tt (0.9 V, 27 C), slow (ss, 0.81 V, 0 C, resistors and capacitors high) and
-fast (ff, 0.99 V, 70 C, resistors and capacitors low). Rows with mismatch
-give the worst of 30 fixed-seed samples per corner. The forward-bias row is
-taken at 70 C on each corner's models at 0.81 V and 0.99 V, and gives the
-worse of the two.
+The stage that drives INP and INN and the stage that loads OUTP and OUTN must
+meet the requirements below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Limit
-     - tt
-     - slow
-     - fast
-     - Status
-   * - Cutoff, -3 dB (kHz)
-     - 7.5 to 12.5
-     - 9.49
-     - 8.24
-     - 11.37
-     - met
-   * - Response error against Butterworth (dB)
-     - 0.5 at tt, 1.0
-     - 0.21
-     - 0.34
-     - 0.20
-     - met
-   * - PSRR, 1 kHz, 30 samples (dB)
-     - 40 min
-     - 52.8
-     - 47.9
-     - 55.9
-     - met
-   * - THD, 200 mVpp out, 1 kHz, 30 samples (dB)
-     - -40 max
-     - -41.3
-     - -40.0
-     - -42.6
-     - met by 0.004 dB at slow
-   * - Output noise, 100 Hz to 10 kHz (uVrms)
-     - 120 max
-     - 74.4
-     - 72.3
-     - 74.7
-     - met
-   * - Wake-up amplitude error (dB)
-     - 0.5 max
-     - 0.0000
-     - 0.020
-     - 0.0000
-     - met
-   * - Wake-up common-mode error (mV)
-     - 10 max
-     - 1.4
-     - 5.1
-     - 1.2
-     - met
-   * - Active power (uW)
-     - 40 max
-     - 22.3
-     -
-     -
-     - met
-   * - Power-down current (nA)
-     - 100 max
-     -
-     -
-     - 65.8
-     - met
-   * - Least phase margin (deg)
-     - 45 min
-     - 62.4
-     - 67.4
-     - 57.6
-     - met
-   * - Bias current after 10 ms ramp (nA)
-     - 50 min, 1200 max
-     - 577
-     - 528
-     - 677
-     - met
-   * - Bias current after release from VBL at VSS (nA)
-     - 50 to 1200
-     - 577
-     - 528
-     - 677
-     - met (project row)
-   * - Largest well forward bias at 70 C, 30 samples (mV)
-     - 200 max
-     - 203.7
-     - 200.8
-     - 209.3
-     - missed, 50 of 180 runs over
-   * - Power-down current, driver released (nA)
-     - 100 max
-     -
-     -
-     - 69.6
-     - met (project row)
-   * - Model cutoff against transistors (%)
-     - 3 max
-     -
-     -
-     -
-     - model not built
+   * - Item
+     - Requirement
+   * - Source impedance
+     - 10 kOhm per side between the driving stage and INP, INN
+   * - Input common mode
+     - The driving stage's output common mode must follow VCM through a loop
+       of at least 10 kHz bandwidth. The supply ripple that VCM carries must
+       reach both inputs alike, or the PSRR of section 3 is not reached.
+   * - Inputs in power-down
+     - held at or above the active VCM level, or released (high impedance).
+       A driver output at 0 V forward-biases the input wells and draws tens
+       of microamperes.
+   * - Load
+     - 2 pF per output to VSS
+   * - PD levels
+     - CMOS levels from the VDD domain. PD at 0 V runs the macro, PD at VDD
+       powers it down. The benches drive PD with a 10 ns edge.
 
-The forward-bias row is open. Its spread comes from V_FB, whose sigma is
-6.6 mV from the bias loop, and a lower V_FB costs distortion at the slow
-corner (design notes, sections 5.3 to 5.5). The stretch row on 1 MHz square
-ripple reads 54.7 dB worst of 30 samples (slow) against 30 dB. The
-dynamic-range stretch row waits on the model.
+In the benches an ideal buffer stands for the driving stage, outside the
+macro, and the 10 kOhm resistors follow it. The power-down bench holds the
+inputs at the active VCM level, as a driver that stays on would. A second
+power-down bench releases them.
 
-4. Typical curves
------------------
+3. Electrical characteristics
+-----------------------------
 
-The curves are drawn by ``make datasheet`` (scripts/plots.py) from the runs
-of the sign-off. Figure 1 shows the differential response at the three
-corners against an ideal 10 kHz Butterworth.
+The table below gives every row of the sign-off, binding rows first, then the
+rows that the project adds, then the stretch rows. Every row runs at three
+corners: tt (0.9 V, 27 C), slow (ss, 0.81 V, 0 C, resistors and capacitors
+high) and fast (ff, 0.99 V, 70 C, resistors and capacitors low), unless its
+specification names fewer. The psrr, thd and ripple rows run 30 fixed-seed
+mismatch samples per corner. The forward-bias row runs 30 samples per corner
+at 70 C on each corner's models at 0.81 V and at 0.99 V. The typical value is
+the tt figure, or the mean of the tt samples where the row has them. The worst
+value is the one with the least margin to the limit over every corner,
+supply, temperature and sample, and the place where it occurs follows it. A
+row is open when it is missed or not yet measured and stands on the
+sign-off's list of open items. Stretch rows are printed and gate nothing. The
+tag says where the figure comes from: extracted for a run whose netlist holds
+Magic's extraction of nipaf_bq1 (read from each run's netlist), model for the
+state-space model's bench.
 
-.. figure:: ac_response.png
+.. include:: characteristics.rst
 
-   Differential response, tt, slow and fast (extracted nipaf_bq1).
+The THD row is met by 0.004 dB at slow. The worst of 30 samples is
+-41.3 dB at tt, -40.0 dB at slow and -42.6 dB at fast. The PSRR worst per
+corner is 52.8 dB (tt), 47.9 dB (slow) and 55.9 dB (fast), and the 1 MHz
+square ripple gives 57.0 dB, 54.7 dB and 58.5 dB.
 
-Figure 2 shows the differential output noise density. Below about 2 kHz it is
-set by the flicker noise of the NMOS loads.
-
-.. figure:: noise_density.png
-
-   Differential output noise density (extracted nipaf_bq1, .noise).
-
-Figure 3 shows the output spectrum with a 1 kHz tone at 200 mVpp. The third
-harmonic sets the THD.
-
-.. figure:: thd_spectrum.png
-
-   Output spectrum at 200 mVpp differential, 1 kHz, first of the 30
-   mismatch samples (extracted nipaf_bq1, transient).
-
-5. Power-down and wake-up
--------------------------
-
-PD high turns the header off, disables the start-up branch, pulls the CMFB
-outputs and the bias mirror gate to VSS and the unit gate line and VCM to
-VDD, and clamps every integrating node and both outputs to VDD. VDDA then
-has no DC path to VSS. The whole macro draws 65.8 nA at fast with the
-inputs held at the active VCM level, and 69.6 nA with the driving stage
-released.
-
-When PD falls, the bias loop starts first. The node clamps, the output
-clamps and the VCM pull-up are released only when the unit gate line VBP
-has come within about 40 mV of its working level, so that VBP's fall does
-not pull the wells into forward bias. Over the window from 0.4 ms to 1.4 ms
-after PD falls, the tone is within 0.02 dB of its final amplitude and the
-output common mode within 5.1 mV (slow). The wake-up draws a peak of
-238 uA at tt. The largest forward bias of the pair common modes during
-wake-up is 182 mV (tt), 177 mV (slow) and 196 mV (fast), the settled values.
-With the tone's swing included, the wells reach 232 mV, 227 mV and 244 mV.
-
-6. Crossings
+4. Crossings
 ------------
 
 Each block's shortest bench was run once, without mismatch, at four
-crossings of the specification's ranges by ``make crossings`` on this
-revision. The record with every printed figure is doc/crossings.rst. The
+crossings of the specification's ranges by ``make crossings`` on revision
+9aa41f7. The Crossings record holds every figure printed in that run. The
 crossings are listed below.
 
 .. list-table::
@@ -252,8 +189,12 @@ crossings are listed below.
    * - ff_hot_passives_high
      - ff, 0.99 V, 70 C, res_high_po and MIM high
 
-The figures that rows of the specification read are given below. Every
-block worked at every crossing.
+The figures that rows of the specification read are given below. The ac,
+junction and stability benches run the whole filter with nipaf_bq1 extracted
+(tag extracted). The bias and pd_block benches run their own block's
+schematic (tag schematic). The ac bench was run again at ss_hot on this
+revision by ``signoff sim``, and its netlist named nipaf_bq1 as extracted by
+Magic. It gave the recorded 9.54 kHz. Every block worked at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -264,59 +205,135 @@ block worked at every crossing.
      - ff_hot_low_supply
      - ss_cold_passives_low
      - ff_hot_passives_high
+     - Tag
    * - Cutoff (kHz)
      - 7.5 to 12.5
      - 9.54
      - 8.75
      - 13.55, missed
      - 6.93, missed
+     - extracted
    * - Response error (dB)
      - 1.0
      - 0.21
      - 0.31
      - 0.11
      - 0.51
+     - extracted
    * - Forward bias, nominal (mV)
      - 200
      - 191.9
      - 193.7
      - 182.6
      - 189.6
+     - extracted
    * - Least phase margin (deg)
      - 45 min
      - 64.5
      - 62.6
      - 66.5
      - 63.8
+     - extracted
    * - Bias loop phase margin (deg)
      - 45 min
      - 72.3
      - 73.4
      - 69.2
      - 75.8
+     - schematic
    * - Header drop (mV)
      -
      - 2.0
      - 1.2
      - 12.3
      - 0.4
+     - schematic
 
 The cutoff leaves the window at both passive crossings, as analysis
 predicts. The cutoff scales as ln 2 / (R_B C) with R_B of res_high_po and C
 of MIM, and the kit's res_high_po spread (1.336 to 1) times the MIM spread
-(1.26 to 1) is wider than the window (1.667 to 1), so no centring holds both
-crossings without trim. The case stands in the open items of the sign-off.
+(1.26 to 1) is wider than the window (1.667 to 1). No centring holds both
+crossings without trim.
 
-7. Layout
+5. The model and its agreement
+------------------------------
+
+The figures of the state-space model are given in the table of section 3,
+tagged model, and its AC curves are drawn in the AC figure of section 6.
+
+6. Typical curves
+-----------------
+
+The curves are drawn by ``make datasheet`` from the runs of the sign-off, and
+each picture's metadata names that run and the figure's tag. Figure 1 shows
+the differential response at the three corners against an ideal 10 kHz
+Butterworth, with the ac bench's transistor curves solid and the model
+bench's curves dashed.
+
+.. figure:: ac_response.png
+
+   Differential response, tt, slow and fast, from the run ``signoff run
+   signoff/nipaf.toml``. Solid curves are tagged extracted (ac bench),
+   dashed curves model (model bench).
+
+Figure 2 shows the differential output noise density. Below about 2 kHz it is
+set by the flicker noise of the NMOS loads.
+
+.. figure:: noise_density.png
+
+   Differential output noise density, from the run ``signoff run
+   signoff/nipaf.toml`` (tag extracted, .noise).
+
+Figure 3 shows the output spectrum with a 1 kHz tone at 200 mVpp. The third
+harmonic sets the THD.
+
+.. figure:: thd_spectrum.png
+
+   Output spectrum at 200 mVpp differential, 1 kHz, first of the 30
+   mismatch samples, from the run ``signoff run signoff/nipaf.toml`` (tag
+   extracted, transient).
+
+7. Power-down and wake-up
+-------------------------
+
+PD high turns the header off, disables the start-up branch, pulls the CMFB
+outputs and the bias mirror gate to VSS and the unit gate line and VCM to
+VDD, and clamps every integrating node and both outputs to VDD. VDDA then
+has no DC path to VSS. The whole macro draws 65.8 nA at fast with the
+inputs held at the active VCM level, and 69.6 nA with the driving stage
+released.
+
+When PD falls, the bias loop starts first. The node clamps, the output
+clamps and the VCM pull-up are released only when the unit gate line VBP
+has come within about 40 mV of its working level, so that VBP's fall does
+not pull the wells into forward bias. Over the window from 0.4 ms to 1.4 ms
+after PD falls, the tone is within 0.02 dB of its final amplitude and the
+output common mode within 5.1 mV (slow). The wake-up draws a peak supply
+current of 238 uA at tt (103 uA at slow, 311 uA at fast). The largest
+forward bias of the pair common modes during wake-up is 182 mV (tt),
+177 mV (slow) and 196 mV (fast), the settled values. With the tone's swing
+included, the wells reach 232 mV, 227 mV and 244 mV. Figure 4 shows the
+wake-up at the three corners.
+
+.. figure:: wakeup.png
+
+   Wake-up with a 1 kHz tone at 200 mVpp differential, tt, slow and fast,
+   from the run ``signoff run signoff/nipaf.toml`` (tag extracted, wake
+   bench, transient). PD falls at 0 ms. The grey band is the window of the
+   wake-up rows, and the green band is the 10 mV common-mode limit about the
+   settled level.
+
+8. Layout
 ---------
 
-The first biquad, nipaf_bq1, is drawn by layout/nipaf_bq1.py with gdstk
-(``make layout``) and checked by ``signoff run signoff/nipaf_bq1.toml``: zero
-DRC errors in Magic's full rules and in the KLayout deck, an LVS match in
-netgen, and the section's natural frequency on the extracted netlist. Every
-bench of the whole filter simulates Magic's extraction of this cell. The
-second biquad is schematic and carries estimated wire loads. Figure 4 shows
-the cell.
+The first biquad, nipaf_bq1, is drawn by a gdstk script (``make layout``)
+and checked by ``signoff run signoff/nipaf_bq1.toml``. That run read SIGNOFF
+PASS on the layout of this revision: zero DRC errors in Magic's full rules and
+in the KLayout deck, an LVS match in netgen, the section's natural frequency
+on the extracted netlist (8.07 kHz worst, at slow) and the planted layout
+fault caught. Every bench of the whole filter simulates Magic's extraction of
+this cell. The second biquad is schematic and carries estimated wire loads.
+Figure 5 shows the cell.
 
 .. figure:: layout_bq1.png
 
@@ -349,55 +366,47 @@ matching used in it.
        segments
    * - Integrating capacitors
      - 16 x 16 array of 22.34 um cap_mim_m3_1 units, 188 active and 68
-       dummies with both plates on VSS, 60 of them in the outer ring. Per side, node A holds
-       27 units in each floating half and 55 grounded, node B 3 and 9. The
-       two floating halves of each node alternate unit by unit, so their
-       plates swap evenly.
+       dummies with both plates on VSS, 60 of them in the outer ring. Per
+       side, node A holds 27 units in each floating half and 55 grounded,
+       node B 3 and 9. The two floating halves of each node alternate unit
+       by unit, so their plates swap evenly.
 
-The schematic cells/nipaf_bq1.spice follows the drawing device for device:
-each MIM unit, resistor segment and finger group is an instance of its own.
-The extraction adds 12.5 pF of wiring capacitance over the cell. It lowered
-the cutoff at tt from 9.58 kHz to 9.44 kHz, and the capacitors were then
-re-centred on the extracted netlist (design notes, section 6.5). Part of that
-shift is coupling from the met4 top-plate buses to the met3 bottom plates,
-which Magic adds on top of the MIM model although the top plate shields most
-of it in silicon. The silicon cutoff can therefore come out up to about
-1.5 % above the extracted figure.
+The schematic of nipaf_bq1 follows the drawing device for device. Each MIM
+unit, resistor segment and finger group is an instance of its own. The
+extraction adds 12.5 pF of wiring capacitance over the cell. It lowered the
+cutoff at tt from 9.58 kHz to 9.44 kHz, and the capacitors were then
+re-centred on the extracted netlist (design notes, section 6.5).
 
-8. Blocks
----------
+9. Known limits
+---------------
 
-The blocks are hand-written SPICE subcircuits in cells/. Their currents at
-tt are listed below.
+The items below are open or carry a small margin on this revision.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Function
-     - Current at tt
-   * - nipaf_bias
-     - fixed-gmb loop (1x and 2x replicas, drain cascodes, current
-       comparator, start-up, overcurrent release) and the diode that drives
-       the unit gate line VBP
-     - 3.0 uA with nipaf_vcm
-   * - nipaf_vcm
-     - VCM = VDDA - V_FB from half the bias current through res_high_po
-     - included above
-   * - nipaf_gm
-     - unit transconductor, W/L 100/8 input pair, lvt NMOS loads W/L 2/16
-     - 1.16 uA at size 1
-   * - nipaf_cmfb
-     - bulk-sensing CMFB with degenerated sense and reference pairs and a
-       degenerated W/L 12/12 mirror, one per node pair
-     - about 2 uA (sum of its branch currents at the operating point)
-   * - nipaf_bq1, nipaf_bq2
-     - biquads, Q 0.541 and 1.306, MIM integrating capacitors; nipaf_bq1
-       is drawn (section 7)
-     -
-   * - nipaf_pd
-     - header, PD inverter, kills, clamps and the clamp release
-     - leakage, and the release's bias
-   * - nipaf_core, nipaf
-     - the blocks with their loop-break pins, and the macro that joins them
-     - 24.7 uA in all
+   * - Item
+     - Status
+   * - Well forward bias at 70 C with mismatch
+     - Missed and open. The worst is 209.3 mV at fast, 0.81 V, 70 C against
+       200 mV, with 50 of 180 runs over (203.7 mV worst at tt, 200.8 mV at
+       slow). The spread comes from V_FB, whose sigma is 6.6 mV from the bias loop, and a
+       lower V_FB costs distortion at the slow corner (design notes,
+       sections 5.3 to 5.5).
+   * - THD at slow
+     - Met by 0.004 dB on this mismatch draw (-40.00 dB against -40 dB).
+       A netlist change that adds devices draws every sample's mismatch
+       afresh, so the margin can move either way.
+   * - Cutoff at the passive crossings
+     - Missed at ss, 0 C with low passives (13.55 kHz) and at ff, 70 C with
+       high passives (6.93 kHz), as section 4 explains. Both stand on the
+       sign-off's list of open items.
+   * - Cutoff in silicon
+     - The capacitors are centred on the extracted netlist. Magic adds
+       coupling from the met4 top-plate buses to the met3 bottom plates on
+       top of the MIM model, although the top plate shields most of it in
+       silicon. The silicon cutoff can therefore come out up to about
+       1.5 % above the extracted figure.
+   * - Inputs in power-down
+     - A driving stage that pulls INP and INN to 0 V in power-down
+       forward-biases the input wells (section 2).

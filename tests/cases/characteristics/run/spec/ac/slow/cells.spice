@@ -1,0 +1,4 @@
+* The cells of bench ac
+* bq, extracted by Magic
+.subckt bq a b
+.ends

@@ -1,0 +1,4 @@
+* The cells of bench noise
+* bq
+.subckt bq a b
+.ends

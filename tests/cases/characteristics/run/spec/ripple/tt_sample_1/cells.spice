@@ -1,0 +1,4 @@
+* The cells of bench ripple
+* bq, extracted by Magic
+.subckt bq a b
+.ends

@@ -52,8 +52,10 @@ natural frequency and the planted layout fault).
 | Model cutoff against transistors | 3 % max | | | | model not built, pending |
 | 1 MHz square ripple (stretch), 30 samples | 30 dB min | 54.7 dB | slow | extracted core | met |
 
-The datasheet (doc/datasheet.rst) has the corner figures, the curves, the
-crossings, the layout and the block summary, the design review
+The datasheet (doc/datasheet.rst) has the pins and interface requirements,
+the electrical characteristics of every row with its typical and worst
+figure, the crossings, the curves, power-down and wake-up, the layout and
+the known limits, the design review
 (doc/design_review.rst) the reviewed failing cases, the design notes
 (doc/design_notes.rst) every design failure met so far, and
 doc/crossings.rst the record of `make crossings`.
@@ -89,7 +91,9 @@ packages in requirements.txt with pip):
 | `make check` | the project's test command: the pytest tests, then `make layout`, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
 
 `make layout` draws nipaf_bq1 into build/gds/ and `make layout-png` redraws doc/layout_bq1.png from it. `make crossings` runs the block benches at the crossings. `make tables` regenerates the device tables in tables/ and `make datasheet`
-redraws the datasheet's curves from the last sign-off run. `.ci/run` installs
+writes the datasheet's characteristics table (doc/characteristics.rst) and
+redraws its curves from the last sign-off run. It exits 1 while the model
+bench has not written its AC curves, after drawing the other figures. `.ci/run` installs
 what it needs and runs `make check`.
 
 ## Layout of the repository
