@@ -35,8 +35,9 @@ model: deps layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	$(PYTHON) scripts/model_curves.py build/model/$(CORNER)/spec/model/$(CORNER) build/model/$(CORNER)/model_$(CORNER).png
 
-# datasheet curves, from the runs of the last make signoff
+# characteristics table and curves, from the runs of the last make signoff
 datasheet: deps
+	$(PYTHON) scripts/characteristics.py
 	$(PYTHON) scripts/plots.py
 
 # first biquad, drawn from its script, and its picture
