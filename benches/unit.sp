@@ -3,8 +3,8 @@
 
 * The real bias and VCM blocks set VBP and VCM. The outputs are held at VCM
 * through ammeters, and a CMFB on the held pair sets VCN as in the filter.
-.param vin_ac=1 vout_ac=0
-vdd VDDA VSS {vdd}
+.param vin_ac=1 vout_ac=0 sup_ac=0
+vdd VDDA VSS dc {vdd} ac {sup_ac}
 vss VSS 0 0
 xbias VDDA VSS VDDA VBL VBL VBP VNB nipaf_bias
 xvcm  VDDA VSS VNB VCM nipaf_vcm
@@ -34,12 +34,24 @@ let vfb_mv = 1000*(v(vdda) - v(vcm))
 echo "id_ua = $&id_ua"
 echo "vfb_mv = $&vfb_mv"
 
-* gmb and well capacitance
+* gmb and well admittance
+* About 4 pS of gwell_us at tt is the simulator's gmin across the well
+* junctions. The filter benches carry the same gmin, so it is left in.
 ac lin 1 10k 10k
 let gmb_us = 1e6*real(v(idiff))
 let cwell_pf = 1e12*abs(imag(i(vinp)))/(2*pi*10e3*0.5)
+let gwell_us = 1e6*real(-i(vinp))/0.5
+if gmb_us le 0
+  echo "error: no differential output current"
+  quit 1
+end
+if cwell_pf le 0
+  echo "error: no well current"
+  quit 1
+end
 echo "gmb_us = $&gmb_us"
 echo "cwell_pf = $&cwell_pf"
+echo "gwell_us = $&gwell_us"
 
 * output conductance per side, loads included
 alterparam vin_ac = 0
@@ -49,17 +61,65 @@ ac lin 1 100 100
 let gout_us = 1e6*abs(real(i(vop)))
 echo "gout_us = $&gout_us"
 
+* supply gain of the output currents
+* VCM, and with it the wells and the held outputs, follows VDDA through
+* nipaf_vcm. Without mismatch the differential part is not quite zero at
+* slow and fast, where the split m1 and the whole m2 differ by 0.1% in current.
+alterparam vout_ac = 0
+alterparam sup_ac = 1
+reset
+ac lin 1 1k 1k
+if mag(v(vcm)) le 0
+  echo "error: supply drive did not reach VCM"
+  quit 1
+end
+let isup_d = i(von) - i(vop)
+let isup_c = (-i(vop) - i(von))/2
+if mag(isup_c) le 0
+  echo "error: no common-mode supply current"
+  quit 1
+end
+let isup_d_re_na = 1e9*real(isup_d)
+let isup_d_im_na = 1e9*imag(isup_d)
+let isup_c_re_na = 1e9*real(isup_c)
+let isup_c_im_na = 1e9*imag(isup_c)
+echo "isup_d_re_na = $&isup_d_re_na"
+echo "isup_d_im_na = $&isup_d_im_na"
+echo "isup_c_re_na = $&isup_c_re_na"
+echo "isup_c_im_na = $&isup_c_im_na"
+
 * noise density, referred to the differential well input
 alterparam vin_ac = 1
-alterparam vout_ac = 0
+alterparam sup_ac = 0
 reset
-noise v(idiff) vinp lin 2 1k 10k
+noise v(idiff) vinp dec 10 100 10k
 setplot previous
-let in_pa = 1e12*onoise_spectrum
-let vn_nv = 1e9*inoise_spectrum
-let in_1k_pa = in_pa[0]
-let vn_1k_nv = vn_nv[0]
-let vn_10k_nv = vn_nv[1]
+wrdata unit_noise.dat onoise_spectrum
+
+* spot values, taken at the points that fall on 1 kHz and 10 kHz
+let k1k = -1
+let k10k = -1
+let k = 0
+while k < length(frequency)
+  if abs(frequency[k]/1e3 - 1) < 1e-6
+    let k1k = k
+  end
+  if abs(frequency[k]/1e4 - 1) < 1e-6
+    let k10k = k
+  end
+  let k = k + 1
+end
+if k1k < 0 or k10k < 0
+  echo "error: no noise point at 1 kHz or 10 kHz"
+  quit 1
+end
+let in_1k_pa = 1e12*onoise_spectrum[k1k]
+let vn_1k_nv = 1e9*inoise_spectrum[k1k]
+let vn_10k_nv = 1e9*inoise_spectrum[k10k]
+if in_1k_pa le 0
+  echo "error: no output noise"
+  quit 1
+end
 echo "in_1k_pa = $&in_1k_pa"
 echo "vn_1k_nv = $&vn_1k_nv"
 echo "vn_10k_nv = $&vn_10k_nv"
