@@ -3,7 +3,7 @@
 
 * The real bias and VCM blocks set VBP and VCM. The outputs are held at VCM
 * through ammeters, and a CMFB on the held pair sets VCN as in the filter.
-.param vin_ac=1 vout_ac=0 sup_ac=0
+.param vin_ac=1 vout_ac=0 sup_ac=0 vcn_ac=0 wcm_ac=0
 vdd VDDA VSS dc {vdd} ac {sup_ac}
 vss VSS 0 0
 xbias VDDA VSS VDDA VBL VBL VBP VNB nipaf_bias
@@ -13,15 +13,16 @@ xcm   VDDA VSS HOLDP HOLDN VCM VBP VCN nipaf_cmfb
 * well drive, differential
 einp INP0 VSS VCM VSS 1
 einn INN0 VSS VCM VSS 1
-vinp INP INP0 dc 0 ac {vin_ac/2}
-vinn INN INN0 dc 0 ac {vin_ac/2} 180
+vinp INP INP0 dc 0 ac {wcm_ac + vin_ac/2}
+vinn INN INN0 dc 0 ac {wcm_ac - vin_ac/2}
 
 * held outputs
 eop HOLDP VSS VCM VSS 1
 eon HOLDN VSS VCM VSS 1
 vop HOLDP OUTP dc 0 ac {vout_ac}
 von HOLDN OUTN dc 0 ac {vout_ac}
-xdut VDDA VSS INP INN OUTP OUTN VBP VCN nipaf_gm
+vvcn VCNU VCN dc 0 ac {vcn_ac}
+xdut VDDA VSS INP INN OUTP OUTN VBP VCNU nipaf_gm
 
 * differential current into OUTP and out of OUTN, 1 V per A
 bdiff IDIFF VSS v = i(von) - i(vop)
@@ -32,7 +33,9 @@ op
 let id_ua = 1e6*(@m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xm1b.msky130_fd_pr__pfet_01v8_lvt[id])
 let vfb_mv = 1000*(v(vdda) - v(vcm))
 echo "id_ua = $&id_ua"
+let ioff_d_na = 1e9*(i(von) - i(vop))
 echo "vfb_mv = $&vfb_mv"
+echo "ioff_d_na = $&ioff_d_na"
 
 * gmb and well admittance
 * About 4 pS of gwell_us at tt is the simulator's gmin across the well
@@ -61,6 +64,11 @@ ac lin 1 100 100
 let gout_us = 1e6*abs(real(i(vop)))
 echo "gout_us = $&gout_us"
 
+* drain capacitance per side, from the same drive at 1 MHz
+ac lin 1 1meg 1meg
+let cout_pf = 1e12*abs(imag(i(vop)))/(2*pi*1e6)
+echo "cout_pf = $&cout_pf"
+
 * supply gain of the output currents
 * VCM, and with it the wells and the held outputs, follows VDDA through
 * nipaf_vcm. Without mismatch the differential part is not quite zero at
@@ -88,9 +96,60 @@ echo "isup_d_im_na = $&isup_d_im_na"
 echo "isup_c_re_na = $&isup_c_re_na"
 echo "isup_c_im_na = $&isup_c_im_na"
 
+* VCM and VCN ripple of the same run, per volt of supply
+let vcm_sup_re = real(v(vcm))
+let vcm_sup_im = imag(v(vcm))
+let vcn_sup_re = real(v(vcnu))
+let vcn_sup_im = imag(v(vcnu))
+echo "vcm_sup_re = $&vcm_sup_re"
+echo "vcm_sup_im = $&vcm_sup_im"
+echo "vcn_sup_re = $&vcn_sup_re"
+echo "vcn_sup_im = $&vcn_sup_im"
+
+* output currents per volt on the load gates
+* In the filter each CMFB moves VCN to absorb the common-mode current of its
+* node, so the loads' mismatch turns that ripple into a differential current.
+alterparam sup_ac = 0
+alterparam vcn_ac = 1
+reset
+ac lin 1 1k 1k
+let ivcn_d = i(von) - i(vop)
+let ivcn_c = (-i(vop) - i(von))/2
+if mag(ivcn_c) le 0
+  echo "error: no output current from the load gates"
+  quit 1
+end
+let ivcn_d_re_us = 1e6*real(ivcn_d)
+let ivcn_d_im_us = 1e6*imag(ivcn_d)
+let ivcn_c_re_us = 1e6*real(ivcn_c)
+let ivcn_c_im_us = 1e6*imag(ivcn_c)
+echo "ivcn_d_re_us = $&ivcn_d_re_us"
+echo "ivcn_d_im_us = $&ivcn_d_im_us"
+echo "ivcn_c_re_us = $&ivcn_c_re_us"
+echo "ivcn_c_im_us = $&ivcn_c_im_us"
+
+* differential output current per volt of common mode on both wells
+* Mismatch turns any common-mode error of a unit's wells into a differential
+* current, as the driving stage's loop lag does at the filter input.
+alterparam vcn_ac = 0
+alterparam vin_ac = 0
+alterparam wcm_ac = 1
+reset
+ac lin 1 1k 1k
+let iwcm_d = i(von) - i(vop)
+let iwcm_c = (-i(vop) - i(von))/2
+if mag(iwcm_c) le 0
+  echo "error: no output current from the well common mode"
+  quit 1
+end
+let iwcm_d_re_us = 1e6*real(iwcm_d)
+let iwcm_d_im_us = 1e6*imag(iwcm_d)
+echo "iwcm_d_re_us = $&iwcm_d_re_us"
+echo "iwcm_d_im_us = $&iwcm_d_im_us"
+
 * noise density, referred to the differential well input
 alterparam vin_ac = 1
-alterparam sup_ac = 0
+alterparam wcm_ac = 0
 reset
 noise v(idiff) vinp dec 10 100 10k
 setplot previous

@@ -258,8 +258,162 @@ crossings without trim.
 5. The model and its agreement
 ------------------------------
 
-The figures of the state-space model are given in the table of section 3,
-tagged model, and its AC curves are drawn in the AC figure of section 6.
+5.1 Equations
+~~~~~~~~~~~~~
+
+The state-space model (model/nipaf_model.py) writes the nodal equations of
+the filter per side, E dz/dt = -G z + B u. The state z holds the voltage of
+each side of the five node pairs (the inputs, A1, B1, A2 and the outputs) and
+one state per CMFB, the sensed common mode after its pole. Each unit of size
+s is the pseudo-differential two-port of its cell: the device on the P output
+has its well on the N input, so it draws s gm v(IN) from its output and s
+g_out v(OUT), and loads its well with s g_well and s C_well and its drain with
+s C_out. Each CMFB returns g_cm x into both sides of its pair, with
+dx/dt = w_p (v_c - x), and loads the pair with its sense wells. The source
+resistors (10 kOhm per side) tie the inputs to the driving stage. The
+differential and common-mode state equations are the projections of these
+onto v_P = -v_N and v_P = v_N, which the symmetric circuit keeps separate.
+Each biquad then has w0 = gm sqrt(2/(C_A C_B)) and Q = sqrt(2 C_B/C_A), with
+the finite node gain and every parasitic included in the numerics.
+
+5.2 Parameters
+~~~~~~~~~~~~~~
+
+The model bench (``model``) builds the model at each corner from block benches
+run at that corner through the sign-off's header and netlists. The table
+below lists where each parameter comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - gm, g_out, g_well, C_well, C_out
+     - unit bench (a size-1 unit at the filter's operating point, with the
+       real bias, VCM and a CMFB on a held pair)
+   * - Noise current density
+     - unit bench, .noise from 100 Hz to 10 kHz, interpolated in log-log
+   * - Supply current, VCM ripple and the loads' current per volt of VCN
+     - unit bench, 1 kHz, with the wells and held outputs following VCM
+   * - Mismatch
+     - unit bench at 30 fixed seeds of the kit's mismatch models: the
+       differential output current per volt of supply (with VCN held), per
+       volt of VCN and per volt of common mode on both wells, each at
+       1 kHz, and at the operating point (the offset)
+   * - g_cm, f_p, sense well capacitance
+     - cmfb bench, for the node A and node B CMFB with the loads of their
+       nodes
+   * - Large-signal characteristic
+     - unit_sweep bench, the net current of one side against its well
+       excursion (+/-150 mV) and its output excursion (+/-100 mV)
+   * - Node capacitances
+     - the netlist that is simulated: Magic's extraction of nipaf_bq1, the
+       schematic of nipaf_bq2 with its estimates, the top-level wiring
+       estimates and the 2 pF loads; each MIM size is evaluated by the
+       kit's own device at the corner
+
+The offsets therefore come from the mismatch samples of the unit bench, not
+from the kit's mismatch coefficients. Each unit's mismatch is taken as its
+own, with a variance in proportion to its size. The PMOS clamp drains of
+nipaf_pd (about 10 fF a node) are in no bench and are left out.
+
+For the supply rejection the common-mode equations are solved at 1 kHz with
+1 V on the supply. VCM and the driving stage follow it (the stage through
+its 10 kHz loop), every unit's currents are taken about an operating point
+that follows VCM, and each CMFB moves VCN so that the loads carry its
+current. Each unit then adds a differential current made of three parts,
+sample by sample: its own supply current, the load mismatch times the VCN
+ripple of its node, and the pair mismatch times its wells' common-mode error
+against VCM. The last part dominates at the input unit, whose wells lag VCM
+through the driving stage's loop.
+
+5.3 Distortion and dynamic range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For the THD the model replaces each unit's linear current by the swept
+characteristic of the unit_sweep bench, scaled by the unit's size and taken
+through a bicubic spline in well and output excursion. Both the bulk term (the
+curvature of the drain current against the well) and the drain term (against
+V_SD) are in it. The nonlinear equations are integrated in time for four
+periods of a 1 kHz differential tone, with the inputs following the source
+and each CMFB acting without its pole, and the THD is taken over the last two
+periods. The largest output meeting -40 dB THD is found by a bounded search
+(at most 14 tones), which stays inside the swept range. The dynamic range is
+that amplitude in rms over the model's integrated noise.
+
+5.4 Agreement
+~~~~~~~~~~~~~
+
+The table below compares the model with the transistor benches at each
+corner. The cutoff comes from the model bench's own ac run of the filter,
+the transistor noise from the noise bench and the transistor PSRR and THD
+from the 30 mismatch samples of the psrr and thd benches, all from the run
+``signoff run signoff/nipaf.toml`` of this revision. The model's PSRR is
+given as the rms over mismatch and as the worst of 30 expected from it
+(sqrt(ln 30) times the rms, for a Rayleigh magnitude).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Cutoff, model / transistors (kHz)
+     - 9.403 / 9.492
+     - 8.207 / 8.240
+     - 11.208 / 11.368
+   * - Cutoff error (model_cutoff row, 3 % max)
+     - -0.93 %
+     - -0.40 %
+     - -1.41 %
+   * - Model sections, f0 (kHz) and Q
+     - 9.38, 0.540 and 9.62, 1.285
+     - 8.22, 0.534 and 8.40, 1.294
+     - 11.09, 0.548 and 11.44, 1.279
+   * - Shape error against a Butterworth, model / transistors (dB)
+     - 0.37 / 0.21
+     - 0.42 / 0.34
+     - 0.25 / 0.20
+   * - Noise, 100 Hz to 10 kHz, model / transistors (uVrms)
+     - 73.4 / 74.4
+     - 70.3 / 72.3
+     - 75.3 / 74.7
+   * - PSRR rms over samples, model / transistors (dB)
+     - 61.0 / 62.0
+     - 58.8 / 56.0
+     - 62.5 / 64.4
+   * - PSRR worst of 30, model expected / transistors (dB)
+     - 55.6 / 52.8
+     - 53.5 / 47.9
+     - 57.2 / 55.9
+   * - THD at 200 mVpp, model / transistors mean of 30 (dB)
+     - -43.7 / -43.6
+     - -42.4 / -42.0
+     - -45.0 / -45.0
+   * - Largest output at -40 dB THD, model (mVpp)
+     - 242
+     - 228
+     - 257
+   * - Dynamic range, model (dB, stretch row 58 dB min)
+     - 61.3
+     - 61.2
+     - 61.6
+
+The model's cutoff lies 0.4 % to 1.4 % below the transistors'. Its noise is
+within 3 % of the noise bench's. Its PSRR rms over mismatch lies within
+2.8 dB of the transistors' rms (1.0 dB low at tt, 2.8 dB high at slow, 1.9 dB
+low at fast). The worst of 30 samples on the transistors lies 1.3 dB to
+5.6 dB below the value that the model's rms leads one to expect, because 30
+samples resolve the tail of the distribution only coarsely.
+The model's THD at 200 mVpp is within 0.4 dB of the mean of the transistor
+samples. It has no mismatch, so the worst sample (-40.0 dB at slow) lies
+beyond it. The model also predicts a differential output offset of 6.1 mV
+rms at tt from the units' mismatch, for which the specification gives no
+limit.
+
+``make model CORNER=tt`` runs the model bench at one corner and draws its
+curves into build/model/tt/.
 
 6. Typical curves
 -----------------

@@ -9,7 +9,7 @@ Each note records a failure that a simulation showed while the filter was
 built, its cause and the fix that is now in the cells. Figures are schematic
 figures from ngspice runs at the typical corner unless stated. Notes 1 to 4
 come from the first cut, notes 5 and 6 from the mismatch work and the layout
-of nipaf_bq1.
+of nipaf_bq1, and note 7 from the state-space model.
 
 1. Filter core
 --------------
@@ -289,3 +289,28 @@ of nipaf_bq1.
    capacitance). The ac bench on the extracted filter then gave 9.49 kHz
    (tt), 8.24 kHz (slow) and 11.37 kHz (fast), 9.9 % inside the window at
    both ends.
+
+7. State-space model
+--------------------
+
+7.1 Large-signal sweep slowed by the bias loop
+   The first unit_sweep deck swept the unit with the bias and VCM blocks
+   live. In the kit's HSPICE compatibility mode ngspice solves the whole
+   operating point again at every dc step, and the bias loop needed gmin
+   stepping each time, so one corner took 41 s. The deck now takes VBP, VCM
+   and VCN from one operating point of the real blocks, holds them with
+   sources and sweeps the unit alone, in about 3 s with the same figures to
+   five digits.
+
+7.2 Model supply rejection optimistic
+   The first model's PSRR came out 1.3 dB (slow) to 11 dB (tt) above the
+   transistors' rms over 30 samples. It carried only the units' own
+   differential supply current under mismatch, measured with the outputs and
+   wells following VCM exactly. In the filter the driving stage follows VCM
+   through its 10 kHz loop, so the input unit's wells lag VCM by about 0.1 V
+   per volt of supply at 1 kHz, and the pair mismatch turns that error into
+   a differential current. Each CMFB also moves VCN to absorb its node's
+   common-mode current, which the loads' mismatch converts alike. The unit
+   bench now drives VCN and both wells in common mode under mismatch, and the
+   model solves its common-mode equations for those errors. The model's rms
+   then lies within 2.8 dB of the transistors' at every corner.

@@ -170,6 +170,30 @@ run.
      - 182 mV, 177 mV and 196 mV at tt, slow and fast, equal to the settled
        forward bias; 206.7 mV worst of 30 at fast, which is that sample's
        settled level
+   * - SM1
+     - The model's PSRR needs each unit's differential current per volt of
+       VCN and per volt of common mode on its wells under mismatch, and no
+       block bench gave them. With the units' own supply current alone the
+       model read 73.0 dB rms against 62.0 dB on the transistors at tt.
+     - moderate
+     - The unit bench drives VCN and both wells alike at 1 kHz, and the
+       model solves the common-mode equations for each node's VCN ripple
+       and each unit's well error against VCM (design notes, section 7.2).
+     - model bench against the psrr bench, 30 samples, three corners
+     - 61.0 dB rms on the model against 62.0 dB on the transistors
+   * - SM2
+     - The plan places the VCN pole above 1 MHz. The cmfb bench built for
+       the model shows the CMFB's common-mode conductance 3 dB down at
+       224 kHz (node B) to 251 kHz (node A), with -93 degrees there, so the
+       loop has a second pole near that point.
+     - minor
+     - None needed for the rows. Every CMFB loop keeps its margin with the
+       other loops closed. The model keeps one pole at the measured 3 dB
+       point, so its common-mode equations are approximate above 100 kHz.
+     - cmfb bench, stability bench
+     - 251 kHz and 224 kHz; common-mode conductance 14.8 uS and 16.1 uS
+       per side, 4.9 and 5.3 times a unit's gmb (case O2); least phase
+       margin 62.4 degrees
 
 2. Observations from the first cut
 ----------------------------------

@@ -26,7 +26,14 @@ class Unit:
     c_out: float             # drain capacitance, F
     noise_f: np.ndarray      # Hz
     noise_i: np.ndarray      # differential output current noise, A/sqrt(Hz)
-    supply_rms: float = 0.0  # differential supply current over mismatch, rms, A/V
+
+    # per volt of supply at 1 kHz, wells and outputs following VCM, VCN held
+    vcm_supply: complex = 1.0            # VCM ripple
+    isup_c: complex = 0.0                # common-mode current per side, A/V
+    g_vcn_c: complex = 0.0               # common-mode current per volt of VCN, A/V
+    supply_d: np.ndarray = None          # differential current, mismatch samples, A/V
+    vcn_d: np.ndarray = None             # differential current per volt of VCN, samples
+    well_cm_d: np.ndarray = None         # differential current per volt of well common mode, samples
 
 
 @dataclass
@@ -99,6 +106,7 @@ class Filter:
     pairs: tuple = PAIRS
     cmfb_kind: dict = field(default_factory=lambda: dict(CMFB_KIND))
     output_pair: str = "B2"
+    drive_bw: float = 10e3   # the driving stage follows VCM through this loop
     index: dict = field(init=False)
 
     def __post_init__(self):
@@ -237,16 +245,67 @@ class Filter:
                 power += unit.size * density ** 2 / 2 * np.abs(z) ** 2
         return np.sqrt(power)
 
+    def supply(self, f=1e3):
+        """Common-mode response to 1 V of supply, and each node pair's VCN ripple.
+
+        Each unit's currents are taken about an operating point that follows
+        VCM, as the unit bench measures them. The well and sense-well
+        capacitances lie between the well and the gate and source, which
+        follow the supply, so they take the supply as their far side.
+        """
+        u = self.unit
+        w = 2 * math.pi * f
+        a = u.vcm_supply
+        b = np.zeros(self.size, dtype=complex)
+        k = self.index
+
+        # driving stage following VCM
+        for side in "PN":
+            b[k["IN" + side]] += a / (1 + 1j * f / self.drive_bw) / self.r_source
+
+        # units, VCN held
+        for unit in self.units:
+            s = unit.size
+            for out_side, in_side in (("P", "N"), ("N", "P")):
+                if unit.sign < 0:
+                    in_side = out_side
+                out, well = unit.target + out_side, unit.source + in_side
+                b[k[out]] += s * (u.isup_c + (u.gm + u.g_out) * a)
+                b[k[well]] += s * (u.g_well * a + 1j * w * u.c_well)
+
+        # CMFB against VCM
+        for pair, kind in self.cmfb_kind.items():
+            b[k["X" + pair]] -= a
+            for side in "PN":
+                b[k[pair + side]] += 1j * w * self.cmfb[kind].c_sense
+
+        z = np.linalg.solve(1j * w * self.E + self.G, b)
+
+        # the loads carry the CMFB's current, so VCN moves by it over their gain
+        vcn = {}
+        for pair, kind in self.cmfb_kind.items():
+            loads = sum(unit.size for unit in self.units if unit.target == pair)
+            vcn[pair] = -self.cmfb[kind].g_cm * z[k["X" + pair]] / (loads * u.g_vcn_c)
+        return z, vcn
+
     def supply_rms(self, f=1e3):
         """RMS differential output per volt of supply over mismatch."""
-        # Each unit's differential supply current is independent, with a
-        # variance in proportion to its size (Pelgrom, area scales with size).
+        # Each unit's mismatch is its own, with a variance in proportion to its
+        # size (Pelgrom, the area scales with the size). Its differential
+        # current is the held-VCN part, the load mismatch times its node's
+        # VCN ripple and the pair mismatch times its wells' common-mode error
+        # against VCM, sample by sample.
+        nodes, vcn = self.supply(f)
+        k = self.index
         out = self.output()
         variance = 0.0
         for unit in self.units:
             inject = self.vector({unit.target + "P": 0.5, unit.target + "N": -0.5})
             z = self.transfer([f], inject, out)[0]
-            variance += unit.size * self.unit.supply_rms ** 2 * abs(z) ** 2
+            error = (nodes[k[unit.source + "P"]] + nodes[k[unit.source + "N"]]) / 2 - self.unit.vcm_supply
+            current = (self.unit.supply_d + self.unit.vcn_d * vcn[unit.target]
+                       + self.unit.well_cm_d * error)
+            variance += unit.size * np.mean(np.abs(current) ** 2) * abs(z) ** 2
         return math.sqrt(variance)
 
     # ------------------------------------------------------------------------

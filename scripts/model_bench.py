@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure
 import nipaf_model as model
 from parameters import (ParameterError, figures, flatten_capacitors, node_capacitances,
-                        read_netlist, sweep_grid, table)
+                        read_netlist, spice_number, sweep_grid, table)
 
 SUPPLY_SAMPLES = 30
 F_TONE = 1e3
@@ -102,8 +102,18 @@ class Runner:
 # ----------------------------------------------------------------------------
 # Parameters of the corner
 # ----------------------------------------------------------------------------
-UNIT_FIGURES = ["gmb_us", "gout_us", "gwell_us", "cwell_pf", "cout_pf",
-                "isup_d_re_na", "isup_d_im_na", "ioff_d_na"]
+UNIT_FIGURES = ["gmb_us", "gout_us", "gwell_us", "cwell_pf", "cout_pf", "ioff_d_na",
+                "isup_d_re_na", "isup_d_im_na", "isup_c_re_na", "isup_c_im_na",
+                "vcm_sup_re", "vcm_sup_im", "vcn_sup_re", "vcn_sup_im",
+                "ivcn_d_re_us", "ivcn_d_im_us", "ivcn_c_re_us", "ivcn_c_im_us",
+                "iwcm_d_re_us", "iwcm_d_im_us"]
+
+
+def pair(values, name, scale):
+    return complex(values[name + "_re" + scale[0]], values[name + "_im" + scale[0]]) * scale[1]
+
+
+NA, US, V = ("_na", 1e-9), ("_us", 1e-6), ("", 1.0)
 CMFB_FIGURES = ["gcm_a_us", "gcm_b_us", "fp_a_hz", "fp_b_hz", "csense_a_pf", "csense_b_pf"]
 
 
@@ -111,16 +121,22 @@ def unit_parameters(runner):
     values, folder = runner.bench("unit", "benches/unit.sp", UNIT_FIGURES)
     noise = table(folder / "unit_noise.dat", 2)
 
-    # supply current and offset over mismatch samples of the same deck
-    supply, offset = [], []
+    # supply and load-gate currents and offset over mismatch samples
+    # The bench's VCN ripples with its own CMFB, so that part is taken out to
+    # leave the currents at a held VCN.
+    supply, gate, wells, offset = [], [], [], []
     for seed in range(1, SUPPLY_SAMPLES + 1):
         sample, _ = runner.bench(f"unit_seed{seed}", "benches/unit.sp", UNIT_FIGURES,
                                  runner.mismatch_header(seed))
-        supply.append(complex(sample["isup_d_re_na"], sample["isup_d_im_na"]) * 1e-9)
+        vcn_d = pair(sample, "ivcn_d", US)
+        supply.append(pair(sample, "isup_d", NA) - vcn_d * pair(sample, "vcn_sup", V))
+        gate.append(vcn_d)
+        wells.append(pair(sample, "iwcm_d", US))
         offset.append(sample["ioff_d_na"] * 1e-9)
-    supply, offset = np.array(supply), np.array(offset)
-    if np.all(supply == 0):
-        raise BenchError("unit: no differential supply current in any mismatch sample")
+    supply, gate, wells, offset = (np.array(x) for x in (supply, gate, wells, offset))
+    if np.all(supply == 0) or np.all(gate == 0) or np.all(wells == 0):
+        raise BenchError("unit: no differential current in any mismatch sample")
+    g_vcn_c = pair(values, "ivcn_c", US)
 
     unit = model.Unit(
         gm=values["gmb_us"] * 1e-6,
@@ -130,7 +146,12 @@ def unit_parameters(runner):
         c_out=values["cout_pf"] * 1e-12,
         noise_f=noise[:, 0],
         noise_i=noise[:, 1],
-        supply_rms=float(np.sqrt(np.mean(np.abs(supply) ** 2))),
+        vcm_supply=pair(values, "vcm_sup", V),
+        isup_c=pair(values, "isup_c", NA) - g_vcn_c * pair(values, "vcn_sup", V),
+        g_vcn_c=g_vcn_c,
+        supply_d=supply,
+        vcn_d=gate,
+        well_cm_d=wells,
     )
     if unit.gm <= 0 or unit.g_out <= 0 or unit.c_well <= 0:
         raise BenchError(f"unit: gm, g_out and c_well must be positive, read {values}")
@@ -179,6 +200,15 @@ def capacitances(runner):
         raise BenchError("no MIM capacitor found on the filter's nodes")
     values = mim_values(runner, sizes)
     return node_capacitances(found, NETS, lambda w, l: values[(w, l)])
+
+
+def drive_bandwidth():
+    """The driving stage's common-mode loop bandwidth, from the benches' fixture."""
+    text = (ROOT / "benches" / "drive.inc").read_text()
+    match = re.search(r"^\.param\b.*\bdrv_bw=(\S+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError("benches/drive.inc: no drv_bw")
+    return spice_number(match.group(1))
 
 
 # ----------------------------------------------------------------------------
@@ -234,7 +264,8 @@ def build():
     cmfb = cmfb_parameters(runner)
     large = large_signal(runner)
     caps = capacitances(runner)
-    filt = model.Filter(unit, cmfb, caps, temp_c=measure.env_float("SIGNOFF_TEMP", 27.0))
+    filt = model.Filter(unit, cmfb, caps, temp_c=measure.env_float("SIGNOFF_TEMP", 27.0),
+                        drive_bw=drive_bandwidth())
 
     # transistor filter at the same corner
     _, folder = runner.bench("ac", "benches/ac.sp", [])
@@ -261,6 +292,7 @@ def build():
     # The magnitude of a complex Gaussian is Rayleigh, so the worst of 30
     # samples lies near sqrt(ln 30) times the rms.
     supply = filt.supply_rms(F_TONE)
+    _, vcn = filt.supply(F_TONE)
     offset = 0.0
     for placed in filt.units:
         inject = filt.vector({placed.target + "P": 0.5, placed.target + "N": -0.5})
@@ -303,7 +335,11 @@ def build():
         "model_max_out_mvpp":     2e3 * peak,
         "model_dr_sweep_limited": float(limited),
         "unit_gmb_us":            unit.gm * 1e6,
-        "unit_supply_rms_na":     unit.supply_rms * 1e9,
+        "model_vcn_a1_mv":        1e3 * abs(vcn["A1"]),
+        "model_vcn_b2_mv":        1e3 * abs(vcn["B2"]),
+        "unit_supply_rms_na":     1e9 * float(np.sqrt(np.mean(np.abs(unit.supply_d) ** 2))),
+        "unit_gate_rms_ns":       1e9 * float(np.sqrt(np.mean(np.abs(unit.vcn_d) ** 2))),
+        "unit_well_cm_rms_ns":    1e9 * float(np.sqrt(np.mean(np.abs(unit.well_cm_d) ** 2))),
         "cmfb_gcm_a_us":          cmfb["A"].g_cm * 1e6,
         "cmfb_gcm_b_us":          cmfb["B"].g_cm * 1e6,
     }

@@ -129,16 +129,35 @@ def test_swapped_feedback_sign_is_caught():
 
 
 def test_supply_rms_adds_by_size():
+    # held-VCN supply currents only, two samples of unequal size
     filt = biquad()
-    filt.unit.supply_rms = 1e-9
+    filt.unit.g_vcn_c = -5e-6
+    filt.unit.supply_d = np.array([1e-9, -3e-9j])
+    filt.unit.vcn_d = np.zeros(2)
+    filt.unit.well_cm_d = np.zeros(2)
     z = {}
     for placed in filt.units:
         inject = filt.vector({placed.target + "P": 0.5, placed.target + "N": -0.5})
         z[placed.name] = abs(filt.transfer([1e3], inject, filt.output())[0])
-    expected = math.sqrt(sum(p.size * (1e-9 * z[p.name]) ** 2 for p in filt.units))
+    mean_square = (1e-18 + 9e-18) / 2
+    expected = math.sqrt(sum(p.size * mean_square * z[p.name] ** 2 for p in filt.units))
     assert filt.supply_rms(1e3) == pytest.approx(expected, rel=1e-9)
-    filt.unit.supply_rms = 2e-9
+    filt.unit.supply_d = 2 * filt.unit.supply_d
     assert filt.supply_rms(1e3) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_supply_follows_vcm_with_an_ideal_driver():
+    # With the driving stage and every node following VCM, no well sees a
+    # common-mode error and the loads carry only the capacitors' current.
+    filt = biquad()
+    filt.drive_bw = 1e12
+    filt.unit.g_vcn_c = -5e-6
+    nodes, vcn = filt.supply(1e3)
+    for name in ("INP", "A1P", "B1N"):
+        assert abs(nodes[filt.index[name]] - 1.0) < 1e-2
+    c_a = CG_A
+    expected = 2 * math.pi * 1e3 * c_a / (2.047 * 5e-6)
+    assert abs(vcn["A1"]) == pytest.approx(expected, rel=0.05)
 
 
 def test_tone_of_linear_units_has_low_distortion():
