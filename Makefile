@@ -36,9 +36,14 @@ model: deps layout
 	$(PYTHON) scripts/model_curves.py build/model/$(CORNER)/spec/model/$(CORNER) build/model/$(CORNER)/model_$(CORNER).png
 
 # characteristics table and curves, from the runs of the last make signoff
-datasheet: deps
+# On a fresh clone the sign-off runs first, which takes about 20 minutes.
+datasheet: deps build/signoff/nipaf/report.json
 	$(PYTHON) scripts/characteristics.py
 	$(PYTHON) scripts/plots.py
+
+build/signoff/nipaf/report.json:
+	$(MAKE) layout
+	signoff run $(CONFIG)
 
 # first biquad, drawn from its script, and its picture
 layout: deps

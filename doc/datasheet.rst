@@ -564,3 +564,9 @@ The items below are open or carry a small margin on this revision.
    * - Inputs in power-down
      - A driving stage that pulls INP and INN to 0 V in power-down
        forward-biases the input wells (section 2).
+   * - Model
+     - The model has no mismatch in its THD and its common-mode equations
+       carry each CMFB as one pole at its measured 3 dB point, so they are
+       approximate above 100 kHz (design review, case SM2). Its supply
+       rejection is a statistic over the unit bench's 30 samples, not a
+       per-sample prediction.

@@ -19,21 +19,23 @@ CELSIUS = 273.15
 @dataclass
 class Unit:
     """Size-1 unit transconductor, per side, at the filter's operating point."""
-    gm: float                # bulk transconductance, S
-    g_out: float             # output conductance, loads included, S
-    g_well: float            # well input conductance, S
-    c_well: float            # well capacitance, F
-    c_out: float             # drain capacitance, F
-    noise_f: np.ndarray      # Hz
-    noise_i: np.ndarray      # differential output current noise, A/sqrt(Hz)
+    gm: float                       # bulk transconductance, S
+    g_out: float                    # output conductance, loads included, S
+    g_well: float                   # well input conductance, S
+    c_well: float                   # well capacitance, F
+    c_out: float                    # drain capacitance, F
+    noise_f: np.ndarray             # Hz
+    noise_i: np.ndarray             # differential output current noise, A/sqrt(Hz)
 
-    # per volt of supply at 1 kHz, wells and outputs following VCM, VCN held
-    vcm_supply: complex = 1.0            # VCM ripple
-    isup_c: complex = 0.0                # common-mode current per side, A/V
-    g_vcn_c: complex = 0.0               # common-mode current per volt of VCN, A/V
-    supply_d: np.ndarray = None          # differential current, mismatch samples, A/V
-    vcn_d: np.ndarray = None             # differential current per volt of VCN, samples
-    well_cm_d: np.ndarray = None         # differential current per volt of well common mode, samples
+    # at 1 kHz, wells and outputs following VCM, VCN held
+    vcm_supply: complex = 1.0       # VCM per volt of supply
+    isup_c: complex = 0.0           # common-mode current per side per volt of supply, A/V
+    g_vcn_c: complex = 0.0          # common-mode current per side per volt of VCN, A/V
+
+    # mismatch samples, differential current
+    supply_d: np.ndarray = None     # per volt of supply, A/V
+    vcn_d: np.ndarray = None        # per volt of VCN, A/V
+    well_cm_d: np.ndarray = None    # per volt of common mode on both wells, A/V
 
 
 @dataclass
@@ -143,18 +145,14 @@ class Filter:
         for side in "PN":
             G[k["IN" + side], k["IN" + side]] += 1 / self.r_source
 
-        # units: the P output's device has its well on the N input
-        for unit in self.units:
+        # units
+        for unit, out, well in self.wiring():
             s = unit.size
-            for out_side, in_side in (("P", "N"), ("N", "P")):
-                if unit.sign < 0:
-                    in_side = out_side
-                out, well = unit.target + out_side, unit.source + in_side
-                G[k[out], k[well]] += s * self.unit.gm
-                G[k[out], k[out]] += s * self.unit.g_out
-                G[k[well], k[well]] += s * self.unit.g_well
-                capacitor(well, None, s * self.unit.c_well)
-                capacitor(out, None, s * self.unit.c_out)
+            G[k[out], k[well]] += s * self.unit.gm
+            G[k[out], k[out]] += s * self.unit.g_out
+            G[k[well], k[well]] += s * self.unit.g_well
+            capacitor(well, None, s * self.unit.c_well)
+            capacitor(out, None, s * self.unit.c_out)
 
         # common-mode feedback, i = -g_cm x into each side
         for pair, kind in self.cmfb_kind.items():
@@ -168,6 +166,17 @@ class Filter:
                 G[node, x] += cmfb.g_cm
                 capacitor(pair + side, None, cmfb.c_sense)
         return E, G
+
+    def wiring(self):
+        """Each unit with the output and well of each side.
+
+        The device on the P output has its well on the N input, unless the
+        unit's inputs are crossed.
+        """
+        for unit in self.units:
+            for side in "PN":
+                well_side = side if unit.sign < 0 else {"P": "N", "N": "P"}[side]
+                yield unit, unit.target + side, unit.source + well_side
 
     def vector(self, weights):
         v = np.zeros(self.size)
@@ -264,14 +273,9 @@ class Filter:
             b[k["IN" + side]] += a / (1 + 1j * f / self.drive_bw) / self.r_source
 
         # units, VCN held
-        for unit in self.units:
-            s = unit.size
-            for out_side, in_side in (("P", "N"), ("N", "P")):
-                if unit.sign < 0:
-                    in_side = out_side
-                out, well = unit.target + out_side, unit.source + in_side
-                b[k[out]] += s * (u.isup_c + (u.gm + u.g_out) * a)
-                b[k[well]] += s * (u.g_well * a + 1j * w * u.c_well)
+        for unit, out, well in self.wiring():
+            b[k[out]] += unit.size * (u.isup_c + (u.gm + u.g_out) * a)
+            b[k[well]] += unit.size * (u.g_well * a + 1j * w * u.c_well)
 
         # CMFB against VCM
         for pair, kind in self.cmfb_kind.items():
@@ -325,11 +329,9 @@ class Filter:
 
         # linear part: well loads and CMFB, no unit transconductance
         linear = np.zeros((len(inner), len(inner)))
-        for unit in self.units:
-            for side in "PN":
-                well = unit.source + (side if unit.sign < 0 else {"P": "N", "N": "P"}[side])
-                if well in pos:
-                    linear[pos[well], pos[well]] += unit.size * self.unit.g_well
+        for unit, _, well in self.wiring():
+            if well in pos:
+                linear[pos[well], pos[well]] += unit.size * self.unit.g_well
         for pair, kind in self.cmfb_kind.items():
             g = self.cmfb[kind].g_cm
             for a in "PN":
@@ -338,11 +340,7 @@ class Filter:
         inverse = np.linalg.inv(E)
         w = 2 * math.pi * f0
 
-        wiring = []
-        for unit in self.units:
-            for side in "PN":
-                in_side = side if unit.sign < 0 else {"P": "N", "N": "P"}[side]
-                wiring.append((pos[unit.target + side], unit.source + in_side, unit.size))
+        wiring = [(pos[out], well, unit.size) for unit, out, well in self.wiring()]
         outs = np.array([o for o, _, _ in wiring])
         sizes = np.array([s for _, _, s in wiring])
 

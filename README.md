@@ -95,7 +95,8 @@ packages in requirements.txt with pip):
 `make model CORNER=tt` runs the model bench at one corner and draws the model's
 curves against the transistors' into build/model/tt/. `make layout` draws nipaf_bq1 into build/gds/ and `make layout-png` redraws doc/layout_bq1.png from it. `make crossings` runs the block benches at the crossings. `make tables` regenerates the device tables in tables/ and `make datasheet`
 writes the datasheet's characteristics table (doc/characteristics.rst) and
-redraws its curves from the last sign-off run. `.ci/run` installs
+redraws its curves from the last sign-off run, which it runs first on a fresh
+clone. `.ci/run` installs
 what it needs and runs `make check`.
 
 ## Layout of the repository
