@@ -228,6 +228,18 @@ class Filter:
     def output(self):
         return self.vector({self.output_pair + "P": 1.0, self.output_pair + "N": -1.0})
 
+    def transimpedance(self, f):
+        """Differential output per ampere into each state, at each frequency.
+
+        One solve of the transposed system gives the gain from every node.
+        """
+        return np.array([np.linalg.solve((2j * math.pi * freq * self.E + self.G).T, self.output())
+                         for freq in np.asarray(f, dtype=float)])
+
+    def pair_transimpedance(self, z, pair):
+        """The same for a differential current into a pair, +1/2 into P and -1/2 into N."""
+        return (z[..., self.index[pair + "P"]] - z[..., self.index[pair + "N"]]) / 2
+
     def response(self, f):
         """Differential output over a differential source voltage."""
         drive = self.vector({"INP": 0.5 / self.r_source, "INN": -0.5 / self.r_source})
@@ -236,22 +248,21 @@ class Filter:
     def noise_density(self, f):
         """Differential output noise, V/sqrt(Hz)."""
         f = np.asarray(f, dtype=float)
-        out = self.output()
+        z = np.abs(self.transimpedance(f)) ** 2
+        k = self.index
         power = np.zeros(len(f))
 
         # source resistors, 4kT/R per side
         kt4 = 4 * K_BOLTZMANN * (self.temp_c + CELSIUS)
         for side in "PN":
-            z = self.transfer(f, self.vector({"IN" + side: 1.0}), out)
-            power += kt4 / self.r_source * np.abs(z) ** 2
+            power += kt4 / self.r_source * z[:, k["IN" + side]]
 
         # units, half of the differential density on each side
         # log-log interpolation of the unit bench's density
         density = np.exp(np.interp(np.log(f), np.log(self.unit.noise_f), np.log(self.unit.noise_i)))
         for unit in self.units:
             for side in "PN":
-                z = self.transfer(f, self.vector({unit.target + side: 1.0}), out)
-                power += unit.size * density ** 2 / 2 * np.abs(z) ** 2
+                power += unit.size * density ** 2 / 2 * z[:, k[unit.target + side]]
         return np.sqrt(power)
 
     def supply(self, f=1e3):
@@ -301,15 +312,22 @@ class Filter:
         # against VCM, sample by sample.
         nodes, vcn = self.supply(f)
         k = self.index
-        out = self.output()
+        z = self.transimpedance([f])[0]
         variance = 0.0
         for unit in self.units:
-            inject = self.vector({unit.target + "P": 0.5, unit.target + "N": -0.5})
-            z = self.transfer([f], inject, out)[0]
             error = (nodes[k[unit.source + "P"]] + nodes[k[unit.source + "N"]]) / 2 - self.unit.vcm_supply
             current = (self.unit.supply_d + self.unit.vcn_d * vcn[unit.target]
                        + self.unit.well_cm_d * error)
-            variance += unit.size * np.mean(np.abs(current) ** 2) * abs(z) ** 2
+            variance += (unit.size * np.mean(np.abs(current) ** 2)
+                         * abs(self.pair_transimpedance(z, unit.target)) ** 2)
+        return math.sqrt(variance)
+
+    def offset_rms(self, unit_offset_rms, f=1e-3):
+        """RMS differential output offset from each unit's offset current."""
+        z = self.transimpedance([f])[0]
+        variance = sum(unit.size * unit_offset_rms ** 2
+                       * abs(self.pair_transimpedance(z, unit.target)) ** 2
+                       for unit in self.units)
         return math.sqrt(variance)
 
     # ------------------------------------------------------------------------
@@ -320,7 +338,8 @@ class Filter:
 
         Each unit's linear current is replaced by its swept characteristic.
         The input nodes follow the source (the source pole is above 50 MHz),
-        and each CMFB acts without its pole, which lies above 1 MHz.
+        and each CMFB acts without its pole, whose 3 dB point lies above
+        200 kHz, far beyond the tenth harmonic of the tone.
         """
         k = self.index
         inner = [name for name in self.nodes if not name.startswith("IN")]

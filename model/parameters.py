@@ -197,10 +197,10 @@ def node_capacitances(found, names, mim_value):
         na, nb = node_of.get(a), node_of.get(b)
         if na is None and nb is None:
             continue
-        if na is None or nb is None or na == nb:
-            key = (na or nb, None) if na != nb else None
-            if key is None:
-                continue
+        if na == nb:
+            continue
+        if na is None or nb is None:
+            key = (na or nb, None)
         else:
             key = tuple(sorted((na, nb)))
         total[key] = total.get(key, 0.0) + value

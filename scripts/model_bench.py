@@ -293,11 +293,7 @@ def build():
     # samples lies near sqrt(ln 30) times the rms.
     supply = filt.supply_rms(F_TONE)
     _, vcn = filt.supply(F_TONE)
-    offset = 0.0
-    for placed in filt.units:
-        inject = filt.vector({placed.target + "P": 0.5, placed.target + "N": -0.5})
-        z = filt.transfer([1e-3], inject, filt.output())[0]
-        offset += placed.size * offset_rms ** 2 * abs(z) ** 2
+    offset = filt.offset_rms(offset_rms)
 
     # distortion and dynamic range
     gain = abs(filt.response([F_TONE])[0])
@@ -330,7 +326,7 @@ def build():
         "model_vn_uvrms":         1e6 * vn,
         "model_psrr_rms_db":      -20 * math.log10(supply),
         "model_psrr_worst30_db":  -20 * math.log10(supply * math.sqrt(math.log(30))),
-        "model_offset_rms_mv":    1e3 * math.sqrt(offset),
+        "model_offset_rms_mv":    1e3 * offset,
         "model_thd_db":           thd,
         "model_max_out_mvpp":     2e3 * peak,
         "model_dr_sweep_limited": float(limited),

@@ -3,32 +3,21 @@
 # model_curves.py  model and transistor curves of one model bench run
 # ----------------------------------------------------------------------------
 
-import csv
 import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
+
+from plots import PlotError, read_columns
 
 
 def columns(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"model_curves: {path}: no such file")
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        missing = [name for name in names if name not in (reader.fieldnames or [])]
-        if missing:
-            raise SystemExit(f"model_curves: {path}: no column {', '.join(missing)}")
-        try:
-            rows = [[float(row[name]) for name in names] for row in reader]
-        except (TypeError, ValueError) as error:
-            raise SystemExit(f"model_curves: {path}: {error}")
-    if len(rows) < 2:
-        raise SystemExit(f"model_curves: {path}: fewer than two rows")
-    return np.array(rows).T
+    try:
+        return read_columns(path, names)
+    except PlotError as error:
+        raise SystemExit(f"model_curves: {error}")
 
 
 def main(run, out):

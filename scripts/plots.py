@@ -38,23 +38,22 @@ class PlotError(Exception):
 # Inputs
 # ----------------------------------------------------------------------------
 
-def read_model_ac(path):
-    """Frequency, model gain and transistor gain (dB) from a model_ac.csv."""
+def read_columns(path, header):
+    """Columns of a CSV file with this header line and at least two rows of numbers."""
     path = Path(path)
     if not path.is_file():
-        raise PlotError(f"{path}: no such file; the AC figure needs the model bench's "
-                        f"curve at every corner")
+        raise PlotError(f"{path}: no such file")
     rows = []
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != MODEL_HEADER:
-            raise PlotError(f"{path}: header {header} is not {','.join(MODEL_HEADER)}")
+        first = next(reader, None)
+        if first != header:
+            raise PlotError(f"{path}: header {first} is not {','.join(header)}")
         for number, fields in enumerate(reader, 2):
             if not fields:
                 continue
-            if len(fields) != len(MODEL_HEADER):
-                raise PlotError(f"{path}:{number}: {len(fields)} fields, expected 3")
+            if len(fields) != len(header):
+                raise PlotError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
             try:
                 row = [float(field) for field in fields]
             except ValueError:
@@ -64,7 +63,16 @@ def read_model_ac(path):
             rows.append(row)
     if len(rows) < 2:
         raise PlotError(f"{path}: fewer than two points")
-    f, model, transistor = np.array(rows).T
+    return np.array(rows).T
+
+
+def read_model_ac(path):
+    """Frequency, model gain and transistor gain (dB) from a model_ac.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file; the AC figure needs the model bench's "
+                        f"curve at every corner")
+    f, model, transistor = read_columns(path, MODEL_HEADER)
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise PlotError(f"{path}: frequencies are not positive and increasing")
     return f, model, transistor
