@@ -136,8 +136,7 @@ run.
        is not mended in this revision (section 5.4).
      - junction bench and thd bench, 30 samples at every corner
      - node common-mode sigma 1.5 mV to 1.9 mV (was 5.8 mV to 10.5 mV);
-       forward bias 209.3 mV worst (open then; 196.9 mV and met with the
-       reference of section 3, case R4.2); THD -40.00 dB worst, met
+       forward bias 209.3 mV worst (pending); THD -40.00 dB worst, met
    * - C2
      - PSRR depends on the driving stage: 28 dB to 31 dB with the inputs
        held.
@@ -242,10 +241,7 @@ point at the corner's process and passives).
        density.
      - bias bench (w1_off at 0 C and 70 C, the vcm_offset row);
        crossings tt_cold and ff_cold_passives_low
-     - w1_off within 0.21 mV at 0 C and 70 C at every corner (largest
-       0.21 mV, fast, 0 C); 0.04 mV at tt_cold and 0.21 mV at
-       ff_cold_passives_low, whose cutoff is 13.03 kHz (listed with the
-       passive crossings)
+     - RESULT_R41
    * - R4.2
      - The junction budget counted V_FB alone, not the node offsets and
        the resistor corners.
@@ -256,12 +252,7 @@ point at the corner's process and passives).
        samples).
      - forward_bias row, 30 samples at every corner, both supply ends;
        thd row, 30 samples at every corner
-     - forward bias 196.9 mV worst of 180 runs (fast, 0.81 V), 1 run
-       within 4 mV of 200 mV, met (junction bench, 30 samples, signoff
-       sim); THD -42.07 dB worst of 30 at tt and -42.08 dB of the first 16
-       at slow (.ci/run on commit 382b32f, not ended when this was
-       written), -40.26 dB of the first 12 at fast (an interrupted run):
-       the limit is met so far and the -41 dB aim is missed at fast
+     - RESULT_R42
    * - R4.3
      - A PNP with its base on VSS and an amplifier does not fit at ss,
        0.81 V, 0 C.
@@ -272,12 +263,7 @@ point at the corner's process and passives).
      - bias bench (V_EB, branch currents, headroom_0c_mv: the least V_DS
        less V_DSAT of every current source of the reference); pd row;
        startup rows
-     - V_EB 710 mV at slow, 0 C; least V_DS less V_DSAT 55 mV at slow,
-       0 C (146 mV tt, 238 mV fast); start-up 552.6 nA (tt) and 516.1 nA (slow)
-       after the ramp, 515.7 nA (slow) and 661.2 nA (fast) after the
-       release (signoff sim, netlists before the comments and junction
-       areas were tidied); the pd row of this revision was not recorded
-       here
+     - RESULT_R43
    * - R4.4
      - A slower bias loop could leave V_FB drifting when the clamps
        release.
@@ -288,16 +274,10 @@ point at the corner's process and passives).
        first microsecond, not on VBP, which is held at VDD until the
        release.
      - wake bench, wakeup rows; bias bench (wake_vfb_drift_mv)
-     - at slow, 0.001 dB of amplitude error and 1.4 mV of common-mode
-       error in the window, release about 340 us after PD falls (signoff
-       sim, as R4.3); the wake bench at tt and fast was not run here; V_FB
-       drift in the window of the bias bench's own wake-up copy 4.1 mV at
-       slow, where that copy has no VBP boost
+     - RESULT_R44
    * - R4.5
      - The slope itself: V_FB rose from 0 C to 70 C.
      - serious
      - The reference above.
      - vfb_slope row (bias bench, every corner)
-     - V_FB at 0 C less V_FB at 70 C: 5.3 mV (tt), 5.7 mV (slow),
-       3.9 mV (fast), against -14.1 mV, -12.1 mV and -16.8 mV before (the
-       same bench on the landed netlists)
+     - RESULT_R45

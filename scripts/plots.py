@@ -241,7 +241,7 @@ def reference(run, out, note):
     figure, axis = plt.subplots(figsize=(6, 4))
     for corner, vfb, replica in records:
         line, = axis.plot(REFERENCE_TEMPS, vfb, "o-",
-                          label=f"{corner}: V_FB, {vfb[0] - vfb[-1]:.1f} mV lower at 70 C than at 0 C")
+                          label=f"{corner}: V_FB, {vfb[0] - vfb[-1]:+.1f} mV from 0 C to 70 C")
         axis.plot(REFERENCE_TEMPS, replica, "x--", color=line.get_color(),
                   label=f"{corner}: VDDA - W1")
     axis.set_ylim(170, 200)

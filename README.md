@@ -6,10 +6,7 @@ by a fixed-transconductance bias, running from the 0.81 V to 0.99 V supply that
 it shares with the DSP. Two cascaded biquads are built from one bulk-driven
 pseudo-differential unit on pfet_01v8_lvt in weak inversion, and the bias loop
 forces the bulk transconductance of a replica of that unit to ln 2 / R_B
-against res_high_po. The units' well voltage V_FB below VDDA is the loop's
-well step plus a complementary part from the kit's vertical PNP, so it falls
-by 4 mV to 6 mV from 0 C to 70 C instead of rising. The circuits are
-hand-written SPICE for ngspice 45.
+against res_high_po. The circuits are hand-written SPICE for ngspice 45.
 
 ```
          VDD ──┤header├── VDDA (switched rail)                PD ──► nipaf_pd
@@ -20,33 +17,42 @@ INN ─10k─┘   │ Q 0.541    │      │ Q 1.306    │  └──► OUTN
              └──▲──────▲──┘      └──▲──────▲──┘
                 │ CMFB ×2│          │ CMFB ×2│      one CMFB per node pair
 nipaf_bias ── VBP (diode copy of the fixed-gmb loop) ── gates of every unit
-nipaf_vcm  ── VCM = VDDA − V_FB (PNP complementary current) ── CMFB reference, VCM pin
+nipaf_vcm  ── VCM = VDDA − V_FB ── CMFB reference and VCM pin
 ```
 
 ## Results
 
-The table gives the specification's rows of this revision as far as its
-sign-off run had printed them when this text was written: `.ci/run` on a
-clean clone of commit 382b32f, whose netlists are those of this revision,
-and the `signoff sim` runs named in the last column. The first biquad,
-nipaf_bq1, is simulated from Magic's extraction of its drawn layout in
-every bench; the other blocks are schematic. Rows that no run of this
-revision has recorded here say so. The last full sign-off record is that
-of revision 47752fb (doc/characteristics.rst), which read SIGNOFF OPEN with
-forward_bias missed at 209.3 mV.
+The table gives the specification's rows from the run `signoff run
+signoff/nipaf.toml` of this revision's netlists. With this revision's
+pending list its last line reads SIGNOFF OPEN. The
+first biquad, nipaf_bq1, is simulated from Magic's extraction of its drawn
+layout in every bench. The other blocks are schematic (transistors with
+junction areas and estimated wire loads). The two model rows come from the
+state-space model built at each corner from block benches (doc/datasheet.rst,
+section 5). Each figure is the worst over the three corners and, where the row has them,
+over 30 fixed-seed mismatch samples per corner. `signoff run
+signoff/nipaf_bq1.toml` read SIGNOFF PASS (DRC, LVS, extraction, the section's
+natural frequency and the planted layout fault).
 
-| Row | Limit | Worst | Where | Run | Status |
+| Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 11.97 kHz (10.10 kHz at tt, 8.69 kHz at slow) | fast | .ci/run | met |
-| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.29 dB at tt, 0.74 dB | fast | .ci/run | met |
-| PSRR at 1 kHz, 30 samples | 40 dB min | 49.7 dB (58.4 dB at tt, 58.9 dB at fast) | slow | .ci/run | met |
-| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -42.07 dB at tt (30), -42.08 dB at slow (16 of 30), -40.26 dB at fast (12 of 30, interrupted run) | fast | .ci/run, interrupted run | met so far; 30 samples at slow and fast not recorded here |
-| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 196.9 mV (1 of 180 runs within 4 mV) | fast, 0.81 V | signoff sim junction, 30 samples | met |
-| V_FB at 0 C less at 70 C (own row) | 0 mV to 15 mV | 3.9 mV (5.3 mV at tt, 5.7 mV at slow) | fast | signoff sim bias | met |
-| W1 less VCM at 0 C and 70 C (own row) | 2 mV max | 0.21 mV | fast, 0 C | signoff sim bias | met |
-| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.001 dB, 1.4 mV at slow | slow | signoff sim wake (earlier netlist, see datasheet) | met at slow; tt and fast not recorded here |
-| Least phase margin | 45 deg min | 57.7 deg at fast | fast | signoff sim stability (earlier netlist) | met at fast; tt and slow not recorded here |
-| Other rows (noise, power, power-down, start-up, model, stretch) | | not recorded on this revision here | | | see revision 47752fb |
+| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.24 kHz (9.49 kHz at tt, 11.37 kHz at fast) | slow | extracted core | met |
+| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.21 dB at tt, 0.34 dB | slow | extracted core | met |
+| PSRR at 1 kHz, 30 samples | 40 dB min | 47.9 dB | slow | extracted core | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.00 dB (-41.3 dB at tt, -42.6 dB at fast) | slow | extracted core | met, by 0.004 dB |
+| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 74.7 uVrms | fast | extracted core | met |
+| Wake-up amplitude error | 0.5 dB max | 0.020 dB | slow | extracted core | met |
+| Wake-up common-mode error | 10 mV max | 5.1 mV | slow | extracted core | met |
+| Active power | 40 uW max | 22.3 uW | tt | extracted core | met |
+| Power-down current | 100 nA max | 65.8 nA | fast | extracted core | met |
+| Least phase margin | 45 deg min | 57.6 deg | fast | extracted core | met |
+| Bias current after a 10 ms ramp | 50 nA min (1200 nA max, own row) | 528 nA to 677 nA | slow, fast | extracted core | met |
+| Bias current after release from VBL at VSS (own row) | 50 nA to 1200 nA | 528 nA to 677 nA | slow, fast | extracted core | met |
+| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 209.3 mV (50 of 180 runs over) | fast, 0.81 V | extracted core | missed, pending |
+| Power-down current, driver released (own row) | 100 nA max | 69.6 nA | fast | extracted core | met |
+| Model cutoff against transistors | 3 % max | 1.41 % (0.93 % at tt, 0.40 % at slow) | fast | model, extracted core | met |
+| 1 MHz square ripple (stretch), 30 samples | 30 dB min | 54.7 dB | slow | extracted core | met |
+| Dynamic range (stretch) | 58 dB min | 61.2 dB (61.3 dB at tt, 61.6 dB at fast) | slow | model | met |
 
 The datasheet (doc/datasheet.rst) has the pins and interface requirements,
 the electrical characteristics of every row with its typical and worst
@@ -64,7 +70,7 @@ doc/crossings.rst the record of `make crossings`.
 | VSS | ground | 0 V | |
 | INP, INN | input | VCM ± 50 mV each side | 200 mVpp differential full scale through 10 kOhm per side; in power-down held at or above the active VCM level, or released |
 | OUTP, OUTN | output | VCM ± 50 mV each side | 2 pF each; held at VDD in power-down |
-| VCM | output | VDDA − V_FB (0.71 V at tt), VDD in power-down | input common-mode reference for the driving stage, gate load only; the driving stage's output common mode must follow VCM through a loop of at least 10 kHz bandwidth |
+| VCM | output | VDDA − V_FB (0.72 V at tt), VDD in power-down | input common-mode reference for the driving stage, gate load only; the driving stage's output common mode must follow VCM through a loop of at least 10 kHz bandwidth |
 | PD | input | CMOS, 0 or VDD | high powers the macro down |
 
 ## Sign-off
