@@ -14,13 +14,9 @@ the 0.81 V to 0.99 V supply it shares with the DSP, over 0 C to 70 C. Two
 cascaded biquads, the low-Q section first, are built from one bulk-driven
 pseudo-differential unit on pfet_01v8_lvt in weak inversion. The cutoff is
 held without trim by a fixed-transconductance bias. A 1x and a 2x replica of
-the unit's input device, with the 2x well I_S R_B above the 1x well, force the
-replica's bulk transconductance to ln 2 / R_B (scaled by the string's share
-of the loop current) against res_high_po. Every unit runs at the replica's
-current density, well voltage and drain voltage. The well voltage V_FB below
-VDDA is the loop's well step plus a complementary part from the kit's
-vertical PNP, so it falls slightly from 0 C to 70 C instead of rising
-(section 3.1).
+the unit's input device, with the 2x well I R_B above the 1x well, force the
+replica's bulk transconductance to ln 2 / R_B against res_high_po. Every unit
+runs at the replica's current density, well voltage and drain voltage.
 
 ::
 
@@ -55,13 +51,11 @@ listed below.
      - Current at tt
    * - nipaf_bias
      - fixed-gmb loop (1x and 2x replicas, drain cascodes, current
-       comparator at half the loop current, start-up, overcurrent release),
-       the diode that drives the unit gate line VBP, and the well string
-       whose top part carries the complementary current
-     - 4.1 uA with nipaf_vcm
+       comparator, start-up, overcurrent release) and the diode that drives
+       the unit gate line VBP
+     - 3.0 uA with nipaf_vcm
    * - nipaf_vcm
-     - the complementary current (PNP, well diode, R_C) and VCM = VDDA -
-       V_FB from a string that copies the bias string at twice its current
+     - VCM = VDDA - V_FB from half the bias current through res_high_po
      - included above
    * - nipaf_gm
      - unit transconductor, W/L 100/8 input pair, lvt NMOS loads W/L 2/16

@@ -207,77 +207,3 @@ the corners (design notes, section 2.5), and the clamp release of case C5
 removed the rest. The distortion was first set by the common-mode ripple of
 the bulk-driven sense (design notes, section 3.3), which no finding above
 named.
-
-3. Review of the reference
---------------------------
-
-The reference was changed so that V_FB no longer rises with temperature, and
-the change was reviewed as the plan was (Revision 4 of the architecture,
-section 11). The built V_FB is the loop's well step plus R_X times the
-string current and a complementary current I_C, which falls to a third from
-0 C to 70 C (design notes, sections 2.7 to 2.12). Each case below gives the
-run that covers it. Figures marked bias bench come from the bias bench runs
-inside the run ``signoff run signoff/nipaf.toml`` of this revision's
-netlists (schematic nipaf_bias and nipaf_vcm, each temperature an operating
-point at the corner's process and passives).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 28 8 26 14 16
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-     - Result
-   * - R4.1
-     - Only VCM loses its slope, and the replica well W1 keeps it, so the
-       cutoff follows the growing offset at 0 C.
-     - serious
-     - VCM comes from a string that copies the bias string at twice its
-       current, with a copy of I_C into its top part. Both strings share
-       the same I_C line, and their sinks sit behind diodes of equal
-       density.
-     - bias bench (w1_off at 0 C and 70 C, the vcm_offset row);
-       crossings tt_cold and ff_cold_passives_low
-     - RESULT_R41
-   * - R4.2
-     - The junction budget counted V_FB alone, not the node offsets and
-       the resistor corners.
-     - serious
-     - V_FB at 70 C set to 180 mV to 186 mV over the corners and supply
-       ends; the loop's offset cut (comparator at half the loop current);
-       V_FB's sigma falls from 6.0 mV to 3.2 mV at fast (bias bench, 30
-       samples).
-     - forward_bias row, 30 samples at every corner, both supply ends;
-       thd row, 30 samples at every corner
-     - RESULT_R42
-   * - R4.3
-     - A PNP with its base on VSS and an amplifier does not fit at ss,
-       0.81 V, 0 C.
-     - serious
-     - Emitter on VDDA, base on its own n-well node, sunk by 1.25 times I_G
-       so that the base current is a quarter of I_G. No amplifier; I_G is
-       mirrored from a well diode on the loop node.
-     - bias bench (V_EB, branch currents, headroom_0c_mv: the least V_DS
-       less V_DSAT of every current source of the reference); pd row;
-       startup rows
-     - RESULT_R43
-   * - R4.4
-     - A slower bias loop could leave V_FB drifting when the clamps
-       release.
-     - moderate
-     - The loop keeps its 40 pF node; the comparator at twice the current
-       is paid for with a 100 kOhm zero resistor, not more capacitance. The
-       well diode of the reference hangs on VBL, which is free from the
-       first microsecond, not on VBP, which is held at VDD until the
-       release.
-     - wake bench, wakeup rows; bias bench (wake_vfb_drift_mv)
-     - RESULT_R44
-   * - R4.5
-     - The slope itself: V_FB rose from 0 C to 70 C.
-     - serious
-     - The reference above.
-     - vfb_slope row (bias bench, every corner)
-     - RESULT_R45
