@@ -69,7 +69,8 @@ check: test signoff
 
 # block benches at the crossings, once each, recorded in doc/crossings.rst
 CROSSINGS_CONFIG  := crossings/nipaf_crossings.toml
-CROSSINGS         := ss_hot ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSINGS         := ss_hot ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high \
+                     tt_cold ff_cold_passives_low
 CROSSINGS_BENCHES := unit bias pd_block ac junction stability
 CROSSINGS_JOBS    ?= 2
 

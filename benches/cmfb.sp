@@ -8,8 +8,8 @@
 * held at VCM, the outputs through ammeters.
 vdd VDDA VSS {vdd}
 vss VSS 0 0
-xbias VDDA VSS VDDA VBL VBL VBP VNB nipaf_bias
-xvcm  VDDA VSS VNB VCM nipaf_vcm
+xbias VDDA VSS VDDA VBL VBL VBP VNB VNR nipaf_bias
+xvcm  VDDA VSS VNB VBL VCM VNR nipaf_vcm
 ehold HOLD VSS VCM VSS 1
 
 * node A: input unit and feedback unit

@@ -16,14 +16,14 @@ rsrcn SRCN INN 10k
 xdut VDD VSS INP INN OUTP OUTN VCM PD nipaf
 cloadp OUTP VSS 2p
 cloadn OUTN VSS 2p
-.save all @m.xdut.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+.save all @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
 tran 10u 12m 0 20u
 
 * reference branch: the bias loop's 1x replica
-let iref = abs(@m.xdut.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+let iref = abs(@m.xdut.xcore.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id])
 let ibias_na = 1e9*iref[length(iref)-1]
 meas tran t_start when iref=50n rise=1
 let t_start_ms = 1e3*t_start

@@ -18,14 +18,14 @@ xdut VDD VSS INP INN OUTP OUTN VCM PD nipaf
 cloadp OUTP VSS 2p
 cloadn OUTN VSS 2p
 .ic v(xdut.vbl)=0
-.save all @m.xdut.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+.save all @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
 tran 10u 5m 0 20u
 
 * reference branch: the bias loop's 1x replica
-let iref = abs(@m.xdut.xcore.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+let iref = abs(@m.xdut.xcore.xbias.xmc1.msky130_fd_pr__pfet_01v8_lvt[id])
 let vbl = v(xdut.vbl)
 let vbl_t0_mv = 1000*vbl[0]
 let ibias_t0_na = 1e9*iref[0]

@@ -6,8 +6,8 @@
 .param vin_ac=1 vout_ac=0 sup_ac=0 vcn_ac=0 wcm_ac=0
 vdd VDDA VSS dc {vdd} ac {sup_ac}
 vss VSS 0 0
-xbias VDDA VSS VDDA VBL VBL VBP VNB nipaf_bias
-xvcm  VDDA VSS VNB VCM nipaf_vcm
+xbias VDDA VSS VDDA VBL VBL VBP VNB VNR nipaf_bias
+xvcm  VDDA VSS VNB VBL VCM VNR nipaf_vcm
 xcm   VDDA VSS HOLDP HOLDN VCM VBP VCN nipaf_cmfb
 
 * well drive, differential

@@ -7,8 +7,8 @@
 * connection to the unit, whose gate, load and common-mode levels are held by
 * sources set from the operating point of these blocks.
 vddb VDDB VSS {vdd}
-xbias VDDB VSS VDDB VBL VBL VBP VNB nipaf_bias
-xvcm  VDDB VSS VNB VCM nipaf_vcm
+xbias VDDB VSS VDDB VBL VBL VBP VNB VNR nipaf_bias
+xvcm  VDDB VSS VNB VBL VCM VNR nipaf_vcm
 ecm   HOLDCM VSS VCM VSS 1
 xcm   VDDB VSS HOLDCM HOLDCM VCM VBP VCN nipaf_cmfb
 

@@ -11,8 +11,8 @@
 * power-down, bias and reference
 xpd   VDD VSS PD PDB VDDA VBP VCM VNB VCNA1 VCNB1 VCNA2 VCNB2
 +     A1P A1N B1P B1N A2P A2N OUTP OUTN nipaf_pd
-xbias VDDA VSS PDB VBPO VBL VBP VNB nipaf_bias
-xvcm  VDDA VSS VNB VCM nipaf_vcm
+xbias VDDA VSS PDB VBPO VBL VBP VNB VNR nipaf_bias
+xvcm  VDDA VSS VNB VBL VCM VNR nipaf_vcm
 
 * biquads
 xbq1 VDDA VSS INP INN B1P B1N A1P A1N VBP VCM VCNA1 VCNB1 VGA1 VGB1 nipaf_bq1

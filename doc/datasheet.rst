@@ -14,9 +14,13 @@ the 0.81 V to 0.99 V supply it shares with the DSP, over 0 C to 70 C. Two
 cascaded biquads, the low-Q section first, are built from one bulk-driven
 pseudo-differential unit on pfet_01v8_lvt in weak inversion. The cutoff is
 held without trim by a fixed-transconductance bias. A 1x and a 2x replica of
-the unit's input device, with the 2x well I R_B above the 1x well, force the
-replica's bulk transconductance to ln 2 / R_B against res_high_po. Every unit
-runs at the replica's current density, well voltage and drain voltage.
+the unit's input device, with the 2x well I_S R_B above the 1x well, force the
+replica's bulk transconductance to ln 2 / R_B (scaled by the string's share
+of the loop current) against res_high_po. Every unit runs at the replica's
+current density, well voltage and drain voltage. The well voltage V_FB below
+VDDA is the loop's well step plus a complementary part from the kit's
+vertical PNP, so it falls slightly from 0 C to 70 C instead of rising
+(section 3.1).
 
 ::
 
@@ -51,11 +55,13 @@ listed below.
      - Current at tt
    * - nipaf_bias
      - fixed-gmb loop (1x and 2x replicas, drain cascodes, current
-       comparator, start-up, overcurrent release) and the diode that drives
-       the unit gate line VBP
-     - 3.0 uA with nipaf_vcm
+       comparator at half the loop current, start-up, overcurrent release),
+       the diode that drives the unit gate line VBP, and the well string
+       whose top part carries the complementary current
+     - 4.1 uA with nipaf_vcm
    * - nipaf_vcm
-     - VCM = VDDA - V_FB from half the bias current through res_high_po
+     - the complementary current (PNP, well diode, R_C) and VCM = VDDA -
+       V_FB from a string that copies the bias string at twice its current
      - included above
    * - nipaf_gm
      - unit transconductor, W/L 100/8 input pair, lvt NMOS loads W/L 2/16
@@ -73,7 +79,8 @@ listed below.
      - leakage, and the release's bias
    * - nipaf_core, nipaf
      - the blocks with their loop-break pins, and the macro that joins them
-     - 24.7 uA in all
+     - about 25.8 uA in all (24.7 uA of revision 47752fb and the 1.06 uA
+       that the bias bench adds at tt)
 
 2. Pins and interface requirements
 ----------------------------------
@@ -105,7 +112,7 @@ The macro has eight pins.
      - for 2 pF each (the ADC sampling stage)
    * - VCM
      - output
-     - VDDA - V_FB (0.72 V at tt); VDD in power-down
+     - VDDA - V_FB (0.71 V at tt); VDD in power-down
      - input common-mode reference for the driving stage, gate load only
    * - PD
      - input
@@ -162,18 +169,112 @@ state-space model's bench.
 
 .. include:: characteristics.rst
 
-The THD row is met by 0.004 dB at slow. The worst of 30 samples is
--41.3 dB at tt, -40.0 dB at slow and -42.6 dB at fast. The PSRR worst per
-corner is 52.8 dB (tt), 47.9 dB (slow) and 55.9 dB (fast), and the 1 MHz
-square ripple gives 57.0 dB, 54.7 dB and 58.5 dB.
+The table above is the record of revision 47752fb and was not regenerated
+on this revision, because the sign-off run of this revision had not ended
+when this text was written. The figures of this revision that its run had
+printed by then are these (``.ci/run`` on a clean clone of commit 382b32f,
+whose netlists are those of this revision). The cutoff is 10.10 kHz at tt,
+8.69 kHz at slow and 11.97 kHz at fast, with response errors of 0.29 dB,
+0.25 dB and 0.74 dB. The worst PSRR of 30 samples is 58.4 dB (tt), 49.7 dB
+(slow) and 58.9 dB (fast). The worst THD of 30 samples is -42.07 dB at tt,
+and -42.08 dB over the first 16 samples at slow. Outside that run, 30
+samples per corner of the junction bench at 70 C and both supply ends gave
+196.9 mV worst (``signoff sim signoff/nipaf.toml junction --samples 30 --at
+temp=70 --at vdd=0.81,0.99``), and an earlier, interrupted sign-off run on
+the same netlists gave -40.26 dB as the worst of the first 12 THD samples at
+fast.
+
+3.1 Reference
+~~~~~~~~~~~~~
+
+V_FB, the drop from VDDA to VCM, is every unit's well forward bias and its
+source-drain voltage. It is the loop's well step dV (about 130 mV, rising
+about 0.2 mV/K) plus R_X (I_S + I_C), where I_C is a copy of I_R. I_R is the
+current of a vertical PNP's V_EB less a well diode's V_SW across R_C (I_G),
+less a copy of the loop current, so it falls to about a third from 0 C to
+70 C and cancels the rise of dV. VCM comes from a string that copies the
+bias string at twice its current and takes the same copy of I_R, so it
+follows the replica well W1 at every temperature. The table below gives the
+bias bench at each corner's process and passives, each point at the end of
+a supply ramp (schematic nipaf_bias and nipaf_vcm, ``signoff sim
+signoff/nipaf.toml bias --corner C`` inside the run on commit 391cf71).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - V_FB at 0 C / 27 C / 70 C, 0.81 V (mV)
+     - 188.1 / 186.1 / 183.7
+     - 186.8 / 184.4 / 181.5
+     - 190.3 / 188.8 / 187.3
+   * - V_FB at 0 C / 27 C / 70 C, 0.99 V (mV)
+     - 190.0 / 187.4 / 184.5
+     - 188.8 / 185.8 / 182.5
+     - 192.0 / 190.0 / 188.0
+   * - V_FB at 0 C less V_FB at 70 C, corner supply (mV)
+     - 5.1
+     - 5.3
+     - 4.0
+   * - W1 less VCM at 0 C / 70 C (mV)
+     - -0.21 / -0.16
+     - -0.31 / -0.20
+     - -0.00 / -0.00
+   * - V_EB at 0 C / 70 C (mV)
+     - 706 / 576
+     - 707 / 581
+     - 703 / 571
+   * - I_G, I_R, I_C at 0 C (nA)
+     - 131, 51, 195
+     - 121, 49, 182
+     - 146, 54, 209
+   * - I_G, I_R, I_C at 70 C (nA)
+     - 100, 15, 58
+     - 92, 16, 61
+     - 112, 13, 51
+   * - PNP base current at 0 C / 70 C (nA)
+     - 28 / 27
+     - 21 / 23
+     - 35 / 33
+   * - Least V_DS less V_DSAT of the reference's current sources at 0 C (mV)
+     - 148
+     - 58
+     - 240
+   * - Bias and reference supply current (uA)
+     - 3.90
+     - 3.45
+     - 4.60
+
+Before this reference, V_FB rose from 0 C to 70 C by 14.1 mV (tt), 12.1 mV
+(slow) and 16.8 mV (fast) in the same bench on the landed netlists
+(operating points at 0 C and 70 C), so the junction row at 70 C and the
+distortion at 0 C sat at the two ends of one slope. Over 30 mismatch samples
+at fast the junction bench gives a V_FB sigma of 2.0 mV in the whole filter,
+against 3.7 mV with single devices in the loop's mirrors (design notes 5.6).
+The bias and reference blocks draw 3.90 uA at tt in this bench, about
+0.9 uA more than on revision 47752fb (bias bench figures of the two
+revisions), inside the 1 uA budget of the architecture's revision 4
+(section 11); most of it is the PNP's emitter current and the complementary
+current in R_X. The figure below shows V_FB and the
+replica well against temperature.
+
+.. figure:: vfb_temperature.png
+
+   V_FB (solid) and VDDA - W1 (dashed) at 0 C, 27 C and 70 C at each
+   corner's process, passives and supply, from the bias bench runs
+   ``signoff sim signoff/nipaf.toml bias --corner C`` on the netlists of
+   this revision (tag schematic), drawn by scripts/plots.py.
 
 4. Crossings
 ------------
 
-Each block's shortest bench was run once, without mismatch, at four
-crossings of the specification's ranges by ``make crossings`` on revision
-9aa41f7. The Crossings record holds every figure printed in that run. The
-crossings are listed below.
+Each block's shortest bench was run once, without mismatch, at six
+crossings of the specification's ranges by ``make crossings`` on the
+netlists of this revision. The Crossings record holds every figure printed
+in that run. The last two crossings part temperature from the corner, where
+the complementary current is largest.
 
 .. list-table::
    :header-rows: 1
@@ -188,13 +289,15 @@ crossings are listed below.
      - ss, 0.81 V, 0 C, res_high_po and MIM low
    * - ff_hot_passives_high
      - ff, 0.99 V, 70 C, res_high_po and MIM high
+   * - tt_cold
+     - tt, 0.9 V, 0 C, passives typical
+   * - ff_cold_passives_low
+     - ff, 0.99 V, 0 C, res_high_po and MIM low
 
 The figures that rows of the specification read are given below. The ac,
-junction and stability benches run the whole filter with nipaf_bq1 extracted
-(tag extracted). The bias and pd_block benches run their own block's
-schematic (tag schematic). The ac bench was run again at ss_hot on this
-revision by ``signoff sim``, and its netlist named nipaf_bq1 as extracted by
-Magic. It gave the recorded 9.54 kHz. Every block worked at every crossing.
+junction and stability benches run the whole filter with nipaf_bq1
+extracted (tag extracted). The bias and pd_block benches run their own
+block's schematic (tag schematic).
 
 .. list-table::
    :header-rows: 1
@@ -205,41 +308,62 @@ Magic. It gave the recorded 9.54 kHz. Every block worked at every crossing.
      - ff_hot_low_supply
      - ss_cold_passives_low
      - ff_hot_passives_high
+     - tt_cold
+     - ff_cold_passives_low
      - Tag
    * - Cutoff (kHz)
      - 7.5 to 12.5
-     - 9.54
-     - 8.75
-     - 13.55, missed
-     - 6.93, missed
+     - 9.98
+     - 9.22
+     - 14.25, missed
+     - 7.34, missed
+     - 10.40
+     - 13.03, missed
      - extracted
    * - Response error (dB)
      - 1.0
+     - 0.71
+     - 0.98
      - 0.21
-     - 0.31
-     - 0.11
-     - 0.51
+     - 1.04, missed
+     - 0.18
+     - 0.15
      - extracted
    * - Forward bias, nominal (mV)
      - 200
-     - 191.9
-     - 193.7
-     - 182.6
-     - 189.6
+     - 181.8
+     - 181.6
+     - 188.2
+     - 180.6
+     - 187.1
+     - 189.2
      - extracted
    * - Least phase margin (deg)
      - 45 min
      - 64.5
-     - 62.6
-     - 66.5
-     - 63.8
+     - 62.8
+     - 63.6
+     - 63.3
+     - 62.0
+     - 59.7
      - extracted
-   * - Bias loop phase margin (deg)
-     - 45 min
-     - 72.3
-     - 73.4
-     - 69.2
-     - 75.8
+   * - V_FB at 0 C less at 70 C (mV)
+     - 0 to 15
+     - 4.9
+     - 4.0
+     - 3.9
+     - 5.8 (see below)
+     - 5.3
+     - 3.9
+     - schematic
+   * - W1 less VCM, largest at 0 C and 70 C (mV)
+     - 2
+     - 0.04
+     - 0.09
+     - 0.24
+     - 0.19 (see below)
+     - 0.04
+     - 0.21
      - schematic
    * - Header drop (mV)
      -
@@ -247,13 +371,32 @@ Magic. It gave the recorded 9.54 kHz. Every block worked at every crossing.
      - 1.2
      - 12.3
      - 0.4
+     - 2.1
+     - 0.7
      - schematic
 
-The cutoff leaves the window at both passive crossings, as analysis
-predicts. The cutoff scales as ln 2 / (R_B C) with R_B of res_high_po and C
-of MIM, and the kit's res_high_po spread (1.336 to 1) times the MIM spread
-(1.26 to 1) is wider than the window (1.667 to 1). No centring holds both
-crossings without trim.
+The cutoff leaves the window at the three crossings whose passives are
+pushed to one end. The cutoff scales as ln 2 / (R_B C) with R_B of
+res_high_po and C of MIM, and the kit's res_high_po spread (1.336 to 1)
+times the MIM spread (1.26 to 1) is wider than the window (1.667 to 1), so
+no centring holds both ends without trim. Low passives at ff and 0 C give
+13.03 kHz, inside the 12.6 kHz to 14.2 kHz that the review estimated for
+that case (design review, case R4.1), because VCM stays on W1 there
+(0.21 mV). The response error at ff, 70 C with high passives is 1.04 dB
+against the 1.0 dB that the response row holds at the corners, and
+0.98 dB at ff, 70 C, 0.81 V: V_FB at 70 C is about 10 mV lower than
+before, which lowers the node gain at the hot crossings. Both cases are
+listed as open.
+
+In the record, the bias bench at ff_hot_passives_high shows a slope of
+-71.1 mV and an offset of 339 mV. That run took each temperature from an
+operating point, and the solver landed in the loop's second state at 0 C
+and 27 C at 0.99 V (design notes, section 2.13). The bench now ends a
+supply ramp at each point. Rerun with that deck at the same crossing
+(``signoff sim crossings/nipaf_crossings.toml bias --corner
+ff_hot_passives_high``), it gives the 5.8 mV and 0.19 mV in the table. At the
+CI corners both decks give the same figures to the printed digit (checked at
+tt, slow and fast).
 
 5. The model and its agreement
 ------------------------------
@@ -453,21 +596,20 @@ harmonic sets the THD.
 PD high turns the header off, disables the start-up branch, pulls the CMFB
 outputs and the bias mirror gate to VSS and the unit gate line and VCM to
 VDD, and clamps every integrating node and both outputs to VDD. VDDA then
-has no DC path to VSS. The whole macro draws 65.8 nA at fast with the
-inputs held at the active VCM level, and 69.6 nA with the driving stage
-released.
+has no DC path to VSS. The PNP's base node rises to VDDA and the reference
+draws nothing. The power-down current of this revision was not recorded
+here (section 3 gives revision 47752fb's).
 
 When PD falls, the bias loop starts first. The node clamps, the output
 clamps and the VCM pull-up are released only when the unit gate line VBP
 has come within about 40 mV of its working level, so that VBP's fall does
-not pull the wells into forward bias. Over the window from 0.4 ms to 1.4 ms
-after PD falls, the tone is within 0.02 dB of its final amplitude and the
-output common mode within 5.1 mV (slow). The wake-up draws a peak supply
-current of 238 uA at tt (103 uA at slow, 311 uA at fast). The largest
-forward bias of the pair common modes during wake-up is 182 mV (tt),
-177 mV (slow) and 196 mV (fast), the settled values. With the tone's swing
-included, the wells reach 232 mV, 227 mV and 244 mV. Figure 4 shows the
-wake-up at the three corners.
+not pull the wells into forward bias. The well diode of the reference hangs
+on the loop node VBL, so the complementary current is up before the
+release. At the slow corner the clamps release about 340 us after PD falls,
+and the wake bench gave 0.001 dB of amplitude error and 1.4 mV of
+common-mode error in the window (``signoff sim signoff/nipaf.toml wake
+--corner slow`` on the netlists of this revision before the comments and
+junction areas of nipaf_vcm were tidied). Figure 4 shows the wake-up at the three corners.
 
 .. figure:: wakeup.png
 
@@ -542,19 +684,29 @@ The items below are open or carry a small margin on this revision.
    * - Item
      - Status
    * - Well forward bias at 70 C with mismatch
-     - Missed and open. The worst is 209.3 mV at fast, 0.81 V, 70 C against
-       200 mV, with 50 of 180 runs over (203.7 mV worst at tt, 200.8 mV at
-       slow). The spread comes from V_FB, whose sigma is 6.6 mV from the bias loop, and a
-       lower V_FB costs distortion at the slow corner (design notes,
-       sections 5.3 to 5.5).
-   * - THD at slow
-     - Met by 0.004 dB on this mismatch draw (-40.00 dB against -40 dB).
-       A netlist change that adds devices draws every sample's mismatch
-       afresh, so the margin can move either way.
-   * - Cutoff at the passive crossings
-     - Missed at ss, 0 C with low passives (13.55 kHz) and at ff, 70 C with
-       high passives (6.93 kHz), as section 4 explains. Both stand on the
-       sign-off's list of open items.
+     - Met with 3.1 mV of margin: 196.9 mV worst of 180 runs at fast,
+       0.81 V, 70 C, against 200 mV (1 of 180 runs within 4 mV of the
+       limit). V_FB is centred at 180 mV to 186 mV at 70 C over the
+       corners, and its sigma is 2.0 mV at fast (section 3.1).
+   * - THD at fast
+     - -40.26 dB worst of the first 12 samples at fast against -40 dB, in
+       an interrupted run; the full 30 samples were not recorded here. V_FB
+       at 70 C is about 9 mV lower than before, which costs distortion at
+       the hot corner, while the slow corner gained (-42.08 dB worst of 16
+       samples, against -40.00 dB before). The -41 dB aim is missed at fast.
+       The biquads' differential offsets (sigma 5.9 mV, design notes,
+       section 5.1) are the next lever.
+   * - Cutoff at fast
+     - 11.97 kHz, 4.2 % inside the window. The loop's string now carries a
+       quarter of the loop current through 88 units, and gmb rose by 3 % to
+       5 % against the capacitors centred before (design notes, section
+       6.5). The capacitors were not re-centred on this revision.
+   * - Cutoff and response at the passive crossings
+     - The cutoff misses at ss, 0 C with low passives (14.25 kHz), at ff,
+       0 C with low passives (13.03 kHz) and at ff, 70 C with high passives
+       (7.34 kHz), and the response error at ff, 70 C with high passives is
+       1.04 dB, as section 4 explains. They stand on the sign-off's list of
+       open items.
    * - Cutoff in silicon
      - The capacitors are centred on the extracted netlist. Magic adds
        coupling from the met4 top-plate buses to the met3 bottom plates on

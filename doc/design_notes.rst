@@ -9,7 +9,8 @@ Each note records a failure that a simulation showed while the filter was
 built, its cause and the fix that is now in the cells. Figures are schematic
 figures from ngspice runs at the typical corner unless stated. Notes 1 to 4
 come from the first cut, notes 5 and 6 from the mismatch work and the layout
-of nipaf_bq1, and note 7 from the state-space model.
+of nipaf_bq1, note 7 from the state-space model, and notes 2.7 to 2.13 from
+the reference whose V_FB does not rise with temperature.
 
 1. Filter core
 --------------
@@ -105,7 +106,10 @@ of nipaf_bq1, and note 7 from the state-space model.
    clamps, the output clamps and the VCM pull-up are now released by REL, a
    flag that rises only when a half-unit PMOS on VBP outweighs a sink of a
    sixteenth of the bias current on VNB, that is, when VBP is within about
-   40 mV of its working level. A copy of the start-up pull-up holds the flag
+   40 mV of its working level. VBP carries 136 pF at tt (gates of every unit
+   and CMFB device, with the nodes held by their CMFB loops, nipaf_bq1
+   extracted), measured with a one-off small-signal run at 1 kHz; the
+   nipaf_bias comment first gave about 60 pF. A copy of the start-up pull-up holds the flag
    low while the loop currents are still leakage. With the wells clamped,
    the whole gate capacitance stays on VBP, which then fell so slowly that
    the slow corner released at 565 us and its common-mode error in the
@@ -115,6 +119,92 @@ of nipaf_bq1, and note 7 from the state-space model.
    wake-up is the settled one (182 mV, 177 mV and 196 mV), and the wake-up
    common-mode error at slow fell from 8.7 mV to 5.1 mV (6.8 mV worst of 30
    samples).
+
+2.7 Tap of a divider loaded by the strings
+   The first reference took X = VDDA - w2, the part of V_FB above the 2x
+   well, from a tap on a resistor from VDDA to the PNP's base. The bias and
+   VCM strings drew their PTAT currents through the tap, so the tap's own
+   resistance added a PTAT drop, and V_EB at a fixed density falls only 22 %
+   from 0 C to 70 C. X had to fall 31 % to 37 % to cancel the rise of the
+   well step dV (12.7 mV to 15.3 mV from 0 C to 70 C over the corners, bias
+   bench). With the tap low enough in impedance for VCM, the divider drew
+   over 0.7 uA and the PNP, whose base had to absorb it, several microamperes
+   more. The reference is now a current: I_G, the PNP's V_EB less a well
+   diode's V_SW across R_C, less a copy of the loop current, gives I_R, which
+   falls to a third from 0 C to 70 C. Copies of I_R are sunk at the top of
+   each string, where headroom is ample.
+
+2.8 PNP base current from a difference
+   With the base node sunk by a copy of the loop current alone, the base
+   current was the difference of a PTAT sink and the CTAT resistor current.
+   It rose about four times from 0 C to 70 C, and V_EB lost a third of its
+   slope. The base sink is now 1.25 times I_G, taken from the VNR and VNB
+   lines in the ratio of I_G's two parts, so the base current stays a
+   quarter of I_G.
+
+2.9 Start-up kick held a low-current state
+   With the bias string at an eighth of the loop current, the kick's pull-down
+   on the cascode gate (333 nA) outweighed the string. The operating point at
+   0 C landed with the kick on, W1 pulled 360 mV below VDDA and the loop at a
+   third of its current. A kick from a stack of two devices then left a
+   floating node in power-down that slowed the bias bench's transient about
+   seven times. The string runs at a quarter of the loop current, the
+   cascode gate stays on the string's diode, and the kick is the single
+   device it was.
+
+2.10 Cascode gate from the clamped VCM
+   Taking the cascode gate from the VCM string (to spare the bias string the
+   kick) tied the replicas' drains to VCM, which nipaf_pd holds at VDD until
+   the clamps release. The loop could not carry current before the release,
+   and the release waited on the loop, so the slow corner woke by leakage:
+   193 mV of common-mode error in the wake-up window. The cascode gate and
+   VBP's diode well are back on the bias string and W1, and the well diode
+   of the reference hangs on the loop node VBL, not on VBP, because VBP is
+   held at VDD until the release. The slow corner then released at about
+   390 us with I_G waiting on VBP, and at about 340 us with it on VBL.
+
+2.11 Replica area against loop phase margin
+   Replicas of four times the area cut the well step's sigma from 3.8 mV to
+   2.8 mV at fast, but their well capacitance on W1 took the bias loop's
+   phase margin to 39 degrees at fast with the 40 pF loop node, and a
+   larger node capacitor woke the slow corner too late (615 us to 90 % of the
+   current). The replicas stay at W/L 100/8, the comparator runs at half the
+   loop current instead of a quarter, and a 100 kOhm zero resistor in series
+   with the loop capacitor gives 76 to 93 degrees in the bias bench.
+
+2.12 Stand-in header of the bias bench
+   The bias bench's wake-up copy had a header of W/L 50/0.18 that dropped
+   80 mV at slow, which left the PNP's base sink in triode and the copy
+   settling at a different current. The copy now uses the header of
+   nipaf_pd.
+
+2.13 Operating point in the second state at a crossing
+   The bias bench first took V_FB at each temperature from an operating
+   point. At ff, 0.99 V, 0 C with high passives the solver landed in the
+   loop's second state (design notes, section 2.3): W1 339 mV below VCM.
+   The filter at that crossing and every ramp from 0 V settled in the
+   working state. The bench now takes each point at the end of a 2 ms
+   supply ramp, which gives the same figures at the CI corners to the
+   printed digit and the working state at the crossing.
+
+2.14 Loop capacitor against the stacks' poles and the slow wake-up
+   The stacks of note 5.6 put four times the gate and well capacitance on
+   the nodes x1, pmir, VNB and the replica wells. With the 40 pF loop
+   capacitor the bias loop then had 18 degrees of phase margin at fast
+   (bias bench). Taking each group of stacks out in turn at 70 pF gave back
+   18 degrees (PMOS mirror), 13 degrees (replicas) and 12 degrees (NMOS
+   copies and x1). 80 pF gave 58 degrees and 120 pF 79 degrees, but the
+   slow corner's wake-up then missed: 14.0 mV of common-mode error in the
+   window at 80 pF (100 kOhm zero, before V_FB was re-centred) and 12.1 mV
+   at 75 pF, against 1.5 mV at 70 pF (wake bench, signoff sim), because
+   V_FB was still settling when the window opened; the clamps released
+   318 us and 302 us after PD fell at 75 pF and 70 pF.
+   A single PMOS mirror of twice the area (W/L 68/17) kept 59 degrees at
+   70 pF but left V_FB's sigma at 2.3 mV and the slow wake-up at 44.6 mV.
+   The loop capacitor is 70 pF with a 150 kOhm zero resistor (2 to 3
+   degrees more than 100 kOhm, and 1.5 mV instead of 2.3 mV at slow); the
+   bias loop's margin in the stability bench at fast is about 52 degrees,
+   and the slow wake-up has only a few picofarads of capacitor in hand.
 
 3. Distortion
 -------------
@@ -256,6 +346,36 @@ of nipaf_bq1, and note 7 from the state-space model.
    netlist and change every sample's mismatch draw, so part of both changes
    is the new draw and not the design. The THD row holds on this draw by
    0.004 dB, and the V_FB trade of note 5.4 is still open.
+
+5.6 V_FB's sigma taken apart, and cut by area
+   THD at fast over the 30 samples followed V_FB with a correlation of
+   -0.91 (0.24 dB per mV), and the forward bias followed it too, so the
+   sigma of V_FB (3.7 mV at fast in the junction bench) set both tails. To
+   take it apart, each group of devices kept its mismatch in turn while
+   every other device had it switched off: the kit draws each device's
+   mismatch over the square root of l*w*mult, and mult enters nothing else
+   in the kit's FET and res_high_po models, so a scratch copy with
+   mult=1e6 on a device removes its mismatch alone (30 samples, bias and
+   VCM blocks at fast; scratch runs, not committed). The comparator's PMOS
+   mirror gave 2.1 mV, its NMOS copies 2.0 mV, the 1x replica 1.5 mV, the
+   string sink 1.5 mV, the x1 diodes 1.0 mV, the 2x replica 0.9 mV, the VNB
+   diodes 0.7 mV, and the reference and VCM mirrors 0.6 mV to 0.7 mV each;
+   resistors 0.5 mV. Every one of these, except the VNB diodes that the
+   rest of the filter copies, is now a stack of two in series and two or
+   more in parallel: the same W/L at four times the area, and the same
+   device type, so the mirrors keep their ratios. A stack of two carries
+   about 5 % more than one unit of the same W/L at the same gate voltage,
+   so stacks that copy single units are W 15.2 instead of 16; the ratio
+   then moves by about 1 % over the corners. V_FB's sigma in the bias and
+   VCM blocks fell from 3.4 mV to 1.7 mV over 100 samples at fast, and to
+   2.0 mV in the whole filter over 30 (junction bench). Two attempts did not
+   serve: a comparator that sources the 1x current straight into the loop
+   node against a copy of the 2x removed the PMOS mirror, but its sink sat
+   at VBL (0.29 V to 0.75 V over the corners) against the diodes' 0.4 V, and
+   the loop current moved by +5 % at fast and -8 % at slow; self-cascoded
+   diodes and sink left the lower devices at 35 mV to 105 mV, out of
+   saturation. A nfet_01v8_lvt of L 32 um has no model in the kit's binning
+   as this flow reads it, so the stacks use L 16.
 
 6. Layout of nipaf_bq1
 ----------------------

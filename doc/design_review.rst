@@ -136,7 +136,8 @@ run.
        is not mended in this revision (section 5.4).
      - junction bench and thd bench, 30 samples at every corner
      - node common-mode sigma 1.5 mV to 1.9 mV (was 5.8 mV to 10.5 mV);
-       forward bias 209.3 mV worst (pending); THD -40.00 dB worst, met
+       forward bias 209.3 mV worst (open then; 196.9 mV and met with the
+       reference of section 3, case R4.2); THD -40.00 dB worst, met
    * - C2
      - PSRR depends on the driving stage: 28 dB to 31 dB with the inputs
        held.
@@ -207,3 +208,97 @@ the corners (design notes, section 2.5), and the clamp release of case C5
 removed the rest. The distortion was first set by the common-mode ripple of
 the bulk-driven sense (design notes, section 3.3), which no finding above
 named.
+
+3. Review of the reference
+--------------------------
+
+The reference was changed so that V_FB no longer rises with temperature, and
+the change was reviewed as the plan was (Revision 4 of the architecture,
+section 11). The built V_FB is the loop's well step plus R_X times the
+string current and a complementary current I_C, which falls to a third from
+0 C to 70 C (design notes, sections 2.7 to 2.12). Each case below gives the
+run that covers it. Figures marked bias bench come from the bias bench runs
+inside the run ``signoff run signoff/nipaf.toml`` of this revision's
+netlists (schematic nipaf_bias and nipaf_vcm, each temperature an operating
+point at the corner's process and passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 26 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R4.1
+     - Only VCM loses its slope, and the replica well W1 keeps it, so the
+       cutoff follows the growing offset at 0 C.
+     - serious
+     - VCM comes from a string that copies the bias string at twice its
+       current, with a copy of I_C into its top part. Both strings share
+       the same I_C line, and their sinks sit behind diodes of equal
+       density.
+     - bias bench (w1_off at 0 C and 70 C, the vcm_offset row);
+       crossings tt_cold and ff_cold_passives_low
+     - w1_off within 0.21 mV at 0 C and 70 C at every corner (largest
+       0.21 mV, fast, 0 C); 0.04 mV at tt_cold and 0.21 mV at
+       ff_cold_passives_low, whose cutoff is 13.03 kHz (listed with the
+       passive crossings)
+   * - R4.2
+     - The junction budget counted V_FB alone, not the node offsets and
+       the resistor corners.
+     - serious
+     - V_FB at 70 C set to 181.5 mV to 188.0 mV over the corners and supply
+       ends (bias bench); the loop's offset cut by the comparator at half
+       the loop current and by four times the area in the replicas,
+       comparator mirrors and sinks (design notes 5.6): V_FB's sigma in the
+       whole filter at fast fell from 3.7 mV to 2.0 mV (junction bench, 30
+       samples).
+     - forward_bias row, 30 samples at every corner, both supply ends;
+       thd row, 30 samples at every corner
+     - forward bias 194.2 mV worst of 180 runs (fast, 0.81 V, sample 8),
+       none within 4 mV of 200 mV; THD -43.51 dB (tt), -43.05 dB (slow),
+       -41.22 dB (fast) worst of 30, none within 1 dB of -40 dB; both met
+       in the run signoff run signoff/nipaf.toml on commit 391cf71
+   * - R4.3
+     - A PNP with its base on VSS and an amplifier does not fit at ss,
+       0.81 V, 0 C.
+     - serious
+     - Emitter on VDDA, base on its own n-well node, sunk by 1.25 times I_G
+       so that the base current is a quarter of I_G. No amplifier; I_G is
+       mirrored from a well diode on the loop node.
+     - bias bench (V_EB, branch currents, headroom_0c_mv: the least V_DS
+       less V_DSAT of every current source of the reference); pd row;
+       startup rows
+     - V_EB 710 mV at slow, 0 C; least V_DS less V_DSAT 55 mV at slow,
+       0 C (146 mV tt, 238 mV fast); start-up 552.6 nA (tt) and 516.1 nA (slow)
+       after the ramp, 515.7 nA (slow) and 661.2 nA (fast) after the
+       release (signoff sim, netlists before the comments and junction
+       areas were tidied); the pd row of this revision was not recorded
+       here
+   * - R4.4
+     - A slower bias loop could leave V_FB drifting when the clamps
+       release.
+     - moderate
+     - The loop node carries 70 pF with a 150 kOhm zero resistor, the
+       least that holds the phase margin with the stacked mirrors (design
+       notes 2.14). The well diode of the reference hangs on VBL, which is
+       free from the first microsecond, not on VBP, which is held at VDD
+       until the release.
+     - wake bench, wakeup rows; bias bench (wake_vfb_drift_mv)
+     - wakeup rows met at every corner, worst 0.008 dB and 1.49 mV at slow
+       (run on commit 391cf71); the bias bench's own wake-up copy, which
+       has no VBP boost, gives 6.4 mV of V_FB drift in the window at slow
+       (4.1 mV before the stacks). The slow wake-up misses above about
+       72 pF, so the capacitor has little in hand there.
+   * - R4.5
+     - The slope itself: V_FB rose from 0 C to 70 C.
+     - serious
+     - The reference above.
+     - vfb_slope row (bias bench, every corner)
+     - V_FB at 0 C less V_FB at 70 C: 5.1 mV (tt), 5.3 mV (slow),
+       4.0 mV (fast) (run on commit 391cf71), against -14.1 mV, -12.1 mV
+       and -16.8 mV before (the same bench on the netlists of revision
+       47752fb)

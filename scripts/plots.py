@@ -87,6 +87,32 @@ def read_wake(path):
     return t, vectors[0], vectors[1]
 
 
+REFERENCE_TEMPS = (0, 27, 70)
+REFERENCE_LINE = "{name}_own_{temp}c_mv = "
+
+
+def read_reference(path):
+    """V_FB and VDDA - W1 in mV at 0 C, 27 C and 70 C from a bias bench log."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    curves = {}
+    for name in ("vfb", "w1_off"):
+        values = []
+        for temp in REFERENCE_TEMPS:
+            head = REFERENCE_LINE.format(name=name, temp=temp)
+            found = [line[len(head):] for line in lines if line.startswith(head)]
+            if len(found) != 1:
+                raise PlotError(f"{path}: {len(found)} lines of {head.strip()}, expected one")
+            try:
+                values.append(float(found[0]))
+            except ValueError:
+                raise PlotError(f"{path}: {head.strip()} is not a number: {found[0]!r}") from None
+        curves[name] = np.array(values)
+    return curves["vfb"], curves["vfb"] - curves["w1_off"]
+
+
 def run_note(run):
     """The run and revision that every figure's metadata names."""
     path = Path(run) / "report.json"
@@ -208,6 +234,23 @@ def wakeup(run, out, note):
          f"{EXTRACTED}, wake bench (transient)")
 
 
+def reference(run, out, note):
+    records = [(corner, *read_reference(Path(run) / "spec" / "bias" / corner / "run.log"))
+               for corner in CORNERS]
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, vfb, replica in records:
+        line, = axis.plot(REFERENCE_TEMPS, vfb, "o-",
+                          label=f"{corner}: V_FB, {vfb[0] - vfb[-1]:.1f} mV lower at 70 C than at 0 C")
+        axis.plot(REFERENCE_TEMPS, replica, "x--", color=line.get_color(),
+                  label=f"{corner}: VDDA - W1")
+    axis.set_ylim(170, 200)
+    finish(axis, "temperature (C)", "voltage below VDDA (mV)")
+    axis.legend(fontsize="small")
+    save(figure, out, "vfb_temperature.png", "V_FB and the replica well against temperature",
+         note, "schematic nipaf_bias and nipaf_vcm, bias bench (.op at each temperature)")
+
+
 def main():
     failures = 0
     try:
@@ -217,7 +260,7 @@ def main():
         return 1
 
     # every figure is tried, so one missing input does not hide the others
-    for plot in (ac_response, noise_density, thd_spectrum, wakeup):
+    for plot in (ac_response, noise_density, thd_spectrum, wakeup, reference):
         try:
             plot(RUN, OUT, note)
         except (PlotError, measure.MeasureError) as error:

@@ -141,3 +141,34 @@ def test_wake_plot_without_a_corner_fails(tmp_path):
 def test_run_without_report_fails(tmp_path):
     with pytest.raises(PlotError, match="report.json: no such file"):
         plots.run_note(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# V_FB against temperature
+# ----------------------------------------------------------------------------
+
+def test_reference_case_is_read():
+    vfb, replica = plots.read_reference(CASES / "bias_run.log")
+    assert list(vfb) == [188.5, 185.0, 182.0]
+    # VDDA - W1 is V_FB less the W1-to-VCM offset, so a swapped sign shows
+    assert list(replica) == [188.0, 186.0, 180.0]
+
+
+def test_reference_missing_fails(tmp_path):
+    with pytest.raises(PlotError, match="no such file"):
+        plots.read_reference(tmp_path / "run.log")
+
+
+def test_reference_garbled_fails(tmp_path):
+    text = (CASES / "bias_run.log").read_text().replace("185.0", "nan-ish")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(PlotError, match="not a number"):
+        plots.read_reference(tmp_path / "run.log")
+
+
+def test_reference_missing_temperature_fails(tmp_path):
+    lines = [line for line in (CASES / "bias_run.log").read_text().splitlines()
+             if not line.startswith("vfb_own_70c")]
+    (tmp_path / "run.log").write_text("\n".join(lines))
+    with pytest.raises(PlotError, match="0 lines of vfb_own_70c_mv"):
+        plots.read_reference(tmp_path / "run.log")

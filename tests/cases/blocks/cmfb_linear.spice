@@ -6,13 +6,14 @@
 * times VCN. The sense wells are wdiode pF each.
 .param standin_gload=10u standin_pole_scale=1
 
-.subckt nipaf_bias VDDA VSS PDB VBPO VBL VBP VNB
+.subckt nipaf_bias VDDA VSS PDB VBPO VBL VBP VNB VNR
 ebp VBP VSS VDDA VSS 0.5556
 enb VNB VSS VDDA VSS 0.3333
 rbl VBL VSS 1meg
+rnr VNR VSS 1meg
 .ends nipaf_bias
 
-.subckt nipaf_vcm VDDA VSS VNB VCM
+.subckt nipaf_vcm VDDA VSS VNB VBL VCM VNR
 ecm VCM VSS VDDA VSS 0.8
 .ends nipaf_vcm
 

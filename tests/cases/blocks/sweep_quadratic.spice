@@ -7,13 +7,14 @@
 * INN, which the bench holds at VCM. VBP and VCN follow the blocks' supply.
 .param standin_gmb=3u standin_gout=0.2u standin_vbp=0.5556
 
-.subckt nipaf_bias VDDA VSS PDB VBPO VBL VBP VNB
+.subckt nipaf_bias VDDA VSS PDB VBPO VBL VBP VNB VNR
 ebp VBP VSS VDDA VSS {standin_vbp}
 enb VNB VSS VDDA VSS 0.3333
 rbl VBL VSS 1meg
+rnr VNR VSS 1meg
 .ends nipaf_bias
 
-.subckt nipaf_vcm VDDA VSS VNB VCM
+.subckt nipaf_vcm VDDA VSS VNB VBL VCM VNR
 ecm VCM VSS VDDA VSS 0.8
 .ends nipaf_vcm
 

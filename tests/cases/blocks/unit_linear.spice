@@ -5,13 +5,14 @@
 * below are the ones that the tests compute their answers from.
 .param standin_gmb=3u standin_gsup_p=1.1u standin_gsup_n=1u standin_gcn=0.5u
 
-.subckt nipaf_bias VDDA VSS PDB VBPO VBL VBP VNB
+.subckt nipaf_bias VDDA VSS PDB VBPO VBL VBP VNB VNR
 ebp VBP VSS VDDA VSS 0.5556
 enb VNB VSS VDDA VSS 0.3333
 rbl VBL VSS 1meg
+rnr VNR VSS 1meg
 .ends nipaf_bias
 
-.subckt nipaf_vcm VDDA VSS VNB VCM
+.subckt nipaf_vcm VDDA VSS VNB VBL VCM VNR
 ecm VCM VSS VDDA VSS 0.8
 .ends nipaf_vcm
 

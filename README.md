@@ -6,7 +6,10 @@ by a fixed-transconductance bias, running from the 0.81 V to 0.99 V supply that
 it shares with the DSP. Two cascaded biquads are built from one bulk-driven
 pseudo-differential unit on pfet_01v8_lvt in weak inversion, and the bias loop
 forces the bulk transconductance of a replica of that unit to ln 2 / R_B
-against res_high_po. The circuits are hand-written SPICE for ngspice 45.
+against res_high_po. The units' well voltage V_FB below VDDA is the loop's
+well step plus a complementary part from the kit's vertical PNP, so it falls
+by 4 mV to 6 mV from 0 C to 70 C instead of rising. The circuits are
+hand-written SPICE for ngspice 45.
 
 ```
          VDD ──┤header├── VDDA (switched rail)                PD ──► nipaf_pd
@@ -17,42 +20,35 @@ INN ─10k─┘   │ Q 0.541    │      │ Q 1.306    │  └──► OUTN
              └──▲──────▲──┘      └──▲──────▲──┘
                 │ CMFB ×2│          │ CMFB ×2│      one CMFB per node pair
 nipaf_bias ── VBP (diode copy of the fixed-gmb loop) ── gates of every unit
-nipaf_vcm  ── VCM = VDDA − V_FB ── CMFB reference and VCM pin
+nipaf_vcm  ── VCM = VDDA − V_FB (PNP complementary current) ── CMFB reference, VCM pin
 ```
 
 ## Results
 
-The table gives the specification's rows from the run `signoff run
-signoff/nipaf.toml` of this revision's netlists. With this revision's
-pending list its last line reads SIGNOFF OPEN. The
-first biquad, nipaf_bq1, is simulated from Magic's extraction of its drawn
-layout in every bench. The other blocks are schematic (transistors with
-junction areas and estimated wire loads). The two model rows come from the
-state-space model built at each corner from block benches (doc/datasheet.rst,
-section 5). Each figure is the worst over the three corners and, where the row has them,
-over 30 fixed-seed mismatch samples per corner. `signoff run
-signoff/nipaf_bq1.toml` read SIGNOFF PASS (DRC, LVS, extraction, the section's
-natural frequency and the planted layout fault).
+The table gives every row of the run `signoff run signoff/nipaf.toml` on
+commit 391cf71, whose last line read SIGNOFF PASS (doc/characteristics.rst,
+generated from that run). The first biquad, nipaf_bq1, is simulated from
+Magic's extraction of its drawn layout in every bench; the other blocks are
+schematic.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.24 kHz (9.49 kHz at tt, 11.37 kHz at fast) | slow | extracted core | met |
-| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.21 dB at tt, 0.34 dB | slow | extracted core | met |
-| PSRR at 1 kHz, 30 samples | 40 dB min | 47.9 dB | slow | extracted core | met |
-| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.00 dB (-41.3 dB at tt, -42.6 dB at fast) | slow | extracted core | met, by 0.004 dB |
-| Output noise, 100 Hz to 10 kHz | 120 uVrms max | 74.7 uVrms | fast | extracted core | met |
-| Wake-up amplitude error | 0.5 dB max | 0.020 dB | slow | extracted core | met |
-| Wake-up common-mode error | 10 mV max | 5.1 mV | slow | extracted core | met |
-| Active power | 40 uW max | 22.3 uW | tt | extracted core | met |
-| Power-down current | 100 nA max | 65.8 nA | fast | extracted core | met |
-| Least phase margin | 45 deg min | 57.6 deg | fast | extracted core | met |
-| Bias current after a 10 ms ramp | 50 nA min (1200 nA max, own row) | 528 nA to 677 nA | slow, fast | extracted core | met |
-| Bias current after release from VBL at VSS (own row) | 50 nA to 1200 nA | 528 nA to 677 nA | slow, fast | extracted core | met |
-| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 209.3 mV (50 of 180 runs over) | fast, 0.81 V | extracted core | missed, pending |
-| Power-down current, driver released (own row) | 100 nA max | 69.6 nA | fast | extracted core | met |
-| Model cutoff against transistors | 3 % max | 1.41 % (0.93 % at tt, 0.40 % at slow) | fast | model, extracted core | met |
-| 1 MHz square ripple (stretch), 30 samples | 30 dB min | 54.7 dB | slow | extracted core | met |
-| Dynamic range (stretch) | 58 dB min | 61.2 dB (61.3 dB at tt, 61.6 dB at fast) | slow | model | met |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 12.05 kHz (10.02 kHz at tt) | fast | met |
+| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.21 dB at tt, 0.61 dB | fast | met |
+| PSRR at 1 kHz, 30 samples | 40 dB min | 50.3 dB | slow, sample 26 | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -41.22 dB (-43.51 dB at tt, -43.05 dB at slow); no run within 1 dB of the limit | fast, sample 25 | met |
+| Noise, 100 Hz to 10 kHz | 120 uVrms max | 72.9 uVrms | tt | met |
+| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.008 dB, 1.49 mV | slow | met |
+| Active power at 0.9 V | 40 uW max | 24.0 uW | tt | met |
+| Power-down current | 100 nA max | 89.7 nA | fast | met |
+| Least phase margin | 45 deg min | 52.3 deg (bias loop) | fast | met |
+| Start-up current | 50 nA min | 552 nA | slow | met |
+| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 194.2 mV; none of 180 runs within 4 mV of the limit | fast, 0.81 V, sample 8 | met |
+| Model cutoff against the transistor filter | 3 % max | 0.16 % | fast | met |
+| V_FB at 0 C less at 70 C (own row) | 0 mV to 15 mV | 4.0 mV (5.1 mV at tt, 5.3 mV at slow) | fast | met |
+| W1 less VCM at 0 C and 70 C (own row) | 2 mV max | 0.31 mV | slow | met |
+| Ripple rejection (stretch), 30 samples | 30 dB min | 53.2 dB | slow, sample 15 | met |
+| Dynamic range (stretch) | 58 dB min | 61.5 dB | fast | met |
 
 The datasheet (doc/datasheet.rst) has the pins and interface requirements,
 the electrical characteristics of every row with its typical and worst
@@ -70,7 +66,7 @@ doc/crossings.rst the record of `make crossings`.
 | VSS | ground | 0 V | |
 | INP, INN | input | VCM ± 50 mV each side | 200 mVpp differential full scale through 10 kOhm per side; in power-down held at or above the active VCM level, or released |
 | OUTP, OUTN | output | VCM ± 50 mV each side | 2 pF each; held at VDD in power-down |
-| VCM | output | VDDA − V_FB (0.72 V at tt), VDD in power-down | input common-mode reference for the driving stage, gate load only; the driving stage's output common mode must follow VCM through a loop of at least 10 kHz bandwidth |
+| VCM | output | VDDA − V_FB (0.71 V at tt), VDD in power-down | input common-mode reference for the driving stage, gate load only; the driving stage's output common mode must follow VCM through a loop of at least 10 kHz bandwidth |
 | PD | input | CMOS, 0 or VDD | high powers the macro down |
 
 ## Sign-off
