@@ -29,7 +29,12 @@ The table gives every row of the run `signoff run signoff/nipaf.toml` on
 commit 391cf71, whose last line read SIGNOFF PASS (doc/characteristics.rst,
 generated from that run). The first biquad, nipaf_bq1, is simulated from
 Magic's extraction of its drawn layout in every bench; the other blocks are
-schematic.
+schematic. So the rows of the whole filter are tagged extracted in
+doc/characteristics.rst. The two own rows (V_FB slope, W1 less VCM) come
+from the bias bench, which holds only the schematic nipaf_bias and
+nipaf_vcm. Model cutoff and dynamic range come from the state-space model,
+read against the transistor filter. `.ci/run` on a clean clone of main
+repeated this run and read SIGNOFF PASS for nipaf and nipaf_bq1 in 4713 s.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
