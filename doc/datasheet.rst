@@ -271,9 +271,8 @@ replica well against temperature.
 ------------
 
 Each block's shortest bench was run once, without mismatch, at six
-crossings of the specification's ranges by ``make crossings`` on the
-netlists of this revision. The Crossings record holds every figure printed
-in that run. The last two crossings part temperature from the corner, where
+crossings of the specification's ranges by ``make crossings`` on revision
+454d88b. The Crossings record holds every figure printed in that run. The last two crossings part temperature from the corner, where
 the complementary current is largest.
 
 .. list-table::
@@ -313,90 +312,89 @@ block's schematic (tag schematic).
      - Tag
    * - Cutoff (kHz)
      - 7.5 to 12.5
-     - 9.98
-     - 9.22
-     - 14.25, missed
-     - 7.34, missed
-     - 10.40
-     - 13.03, missed
+     - 9.82
+     - 9.25
+     - 13.88, missed
+     - 7.42, missed
+     - 10.31
+     - 13.08, missed
      - extracted
    * - Response error (dB)
      - 1.0
-     - 0.71
-     - 0.98
-     - 0.21
-     - 1.04, missed
+     - 0.59
+     - 0.80
+     - 0.28
+     - 0.89
      - 0.18
-     - 0.15
+     - 0.21
      - extracted
    * - Forward bias, nominal (mV)
      - 200
-     - 181.8
-     - 181.6
-     - 188.2
-     - 180.6
-     - 187.1
-     - 189.2
+     - 183.2
+     - 184.9
+     - 189.3
+     - 184.1
+     - 189.4
+     - 192.0
      - extracted
    * - Least phase margin (deg)
      - 45 min
-     - 64.5
+     - 62.2
+     - 59.2
+     - 65.3
+     - 63.7
      - 62.8
-     - 63.6
-     - 63.3
-     - 62.0
-     - 59.7
+     - 60.0
      - extracted
    * - V_FB at 0 C less at 70 C (mV)
      - 0 to 15
      - 4.9
+     - 3.8
+     - 4.2
+     - 5.2
+     - 5.1
      - 4.0
-     - 3.9
-     - 5.8 (see below)
-     - 5.3
-     - 3.9
      - schematic
    * - W1 less VCM, largest at 0 C and 70 C (mV)
      - 2
-     - 0.04
-     - 0.09
-     - 0.24
-     - 0.19 (see below)
-     - 0.04
+     - 0.20
+     - 0.22
+     - 0.12
+     - 0.32
      - 0.21
+     - 0.00
      - schematic
    * - Header drop (mV)
      -
+     - 2.0
      - 2.0
      - 1.2
      - 12.3
      - 0.4
      - 2.1
      - 0.7
-     - schematic
 
 The cutoff leaves the window at the three crossings whose passives are
 pushed to one end. The cutoff scales as ln 2 / (R_B C) with R_B of
 res_high_po and C of MIM, and the kit's res_high_po spread (1.336 to 1)
 times the MIM spread (1.26 to 1) is wider than the window (1.667 to 1), so
 no centring holds both ends without trim. Low passives at ff and 0 C give
-13.03 kHz, inside the 12.6 kHz to 14.2 kHz that the review estimated for
+13.08 kHz, inside the 12.6 kHz to 14.2 kHz that the review estimated for
 that case (design review, case R4.1), because VCM stays on W1 there
-(0.21 mV). The response error at ff, 70 C with high passives is 1.04 dB
-against the 1.0 dB that the response row holds at the corners, and
-0.98 dB at ff, 70 C, 0.81 V: V_FB at 70 C is about 10 mV lower than
-before, which lowers the node gain at the hot crossings. Both cases are
-listed as open.
+(0.00 mV). This case is listed as open.
 
-In the record, the bias bench at ff_hot_passives_high shows a slope of
--71.1 mV and an offset of 339 mV. That run took each temperature from an
-operating point, and the solver landed in the loop's second state at 0 C
-and 27 C at 0.99 V (design notes, section 2.13). The bench now ends a
-supply ramp at each point. Rerun with that deck at the same crossing
-(``signoff sim crossings/nipaf_crossings.toml bias --corner
-ff_hot_passives_high``), it gives the 5.8 mV and 0.19 mV in the table. At the
-CI corners both decks give the same figures to the printed digit (checked at
-tt, slow and fast).
+The response error stays within the 1.0 dB of the response row at every
+crossing. It is largest, 0.89 dB, at ff, 0.99 V, 70 C with high passives,
+where the run on revision 382b32f gave 1.04 dB: V_FB at 70 C is about
+3 mV higher on the stacked loop mirrors, which raises the node gain at the
+hot crossings. signoff sim judges every row at the crossing it is given,
+so the record marks the response_tt row (0.5 dB, held at tt only) as
+missed at ss_hot, ff_hot_low_supply and ff_hot_passives_high; that row is
+not a limit at those crossings.
+
+The bias bench ends a supply ramp at each temperature, so it gives the
+loop's working state at every crossing, ff_hot_passives_high included
+(design notes, section 2.13).
 
 5. The model and its agreement
 ------------------------------
@@ -702,11 +700,10 @@ The items below are open or carry a small margin on this revision.
        5 % against the capacitors centred before (design notes, section
        6.5). The capacitors were not re-centred on this revision.
    * - Cutoff and response at the passive crossings
-     - The cutoff misses at ss, 0 C with low passives (14.25 kHz), at ff,
-       0 C with low passives (13.03 kHz) and at ff, 70 C with high passives
-       (7.34 kHz), and the response error at ff, 70 C with high passives is
-       1.04 dB, as section 4 explains. They stand on the sign-off's list of
-       open items.
+     - The cutoff misses at ss, 0 C with low passives (13.88 kHz), at ff,
+       0 C with low passives (13.08 kHz) and at ff, 70 C with high passives
+       (7.42 kHz), as section 4 explains. These stand on the sign-off's list
+       of open items.
    * - Cutoff in silicon
      - The capacitors are centred on the extracted netlist. Magic adds
        coupling from the met4 top-plate buses to the met3 bottom plates on

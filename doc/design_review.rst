@@ -243,9 +243,9 @@ point at the corner's process and passives).
      - bias bench (w1_off at 0 C and 70 C, the vcm_offset row);
        crossings tt_cold and ff_cold_passives_low
      - w1_off within 0.21 mV at 0 C and 70 C at every corner (largest
-       0.21 mV, fast, 0 C); 0.04 mV at tt_cold and 0.21 mV at
-       ff_cold_passives_low, whose cutoff is 13.03 kHz (listed with the
-       passive crossings)
+       0.21 mV, fast, 0 C); 0.21 mV at tt_cold and 0.00 mV at
+       ff_cold_passives_low, whose cutoff is 13.08 kHz (listed with the
+       passive crossings; make crossings on revision 454d88b)
    * - R4.2
      - The junction budget counted V_FB alone, not the node offsets and
        the resistor corners.
