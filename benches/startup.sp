@@ -6,7 +6,12 @@
 
 * VDD ramps from 0 V over 10 ms with PD held low, and the driving stage is
 * an ideal follower of VCM.
-vdd VDD VSS pwl(0 0 10m {vdd})
+* The ramp opens with a 10 mV step at 1 ns. Below a few millivolts every
+* MOSFET sits at V_DS near zero, Newton iteration chatters between the
+* source and drain orientations and the time step collapses to picoseconds
+* (at tt 1003 of 1592 time points fell in the first 0.5 ms). 10 mV is far
+* below any threshold, so the start-up itself is unchanged.
+vdd VDD VSS pwl(0 0 1n 10m 10m {vdd})
 vss VSS 0 0
 vpd PD VSS 0
 edrvp SRCP VSS VCM VSS 1
