@@ -434,3 +434,23 @@ the reference whose V_FB does not rise with temperature.
    bench now drives VCN and both wells in common mode under mismatch, and the
    model solves its common-mode equations for those errors. The model's rms
    then lies within 2.8 dB of the transistors' at every corner.
+
+8. Simulation cost
+------------------
+
+8.1 Time step collapse at the start of the supply ramp
+   The startup deck took about ten times as long at tt as at slow and fast
+   (98.8 s against 11.1 s and 6.0 s in the run of 8.5), and 460 s under the
+   bias_enable_on_pd fault. With the supply below a few millivolts every
+   MOSFET sits at V_DS near zero, Newton iteration chatters between the
+   source and drain orientations and the time step fell to a few
+   picoseconds: at tt 1003 of the 1592 time points and nearly all of the
+   38 528 iterations lay in the first 0.5 ms, where VDD is below 45 mV.
+   Neither method=gear (3206 points) nor a 1e15 Ohm rshunt changed it. The
+   ramp now opens with a 10 mV step at 1 ns, far below any threshold, and
+   the tt run takes 654 points and 2800 iterations. The settled current is
+   unchanged to the last printed digit at every corner (619.27 nA, 552.1 nA
+   and 743.327 nA), the 50 nA crossing comes 27 us to 54 us earlier, and the
+   three corners take 7.2 s, 6.6 s and 6.2 s, the fault's tt run 8.7 s
+   (``signoff sim signoff/nipaf.toml startup`` on commit 4b81270 beside
+   other jobs).
