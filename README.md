@@ -76,12 +76,14 @@ doc/crossings.rst the record of `make crossings`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, on PATH, with
-ngspice 45 and the SKY130 kit under `$PDK_ROOT`. `signoff run
-signoff/nipaf.toml` runs every bench at the three corners and holds each figure
-to the specification's locked limits (signoff/nipaf.limits.toml, an unchanged
-copy). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command that is installed on this
+workplace's machines beside ngspice 45, Magic, netgen and the SKY130 kit under
+`$PDK_ROOT`. It does not come from this repository, and the project neither
+builds nor tests it. Each configuration in signoff/ is run with `signoff run`,
+and the limits it reads are unchanged copies of the locked files
+(signoff/*.limits.toml). Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending with
+its reason.
 
 ## Commands
 
