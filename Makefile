@@ -45,12 +45,13 @@ build/signoff/nipaf/report.json:
 	$(MAKE) layout
 	signoff run $(CONFIG)
 
-# first biquad, drawn from its script, and its picture
+# both biquads, drawn from one script, and their pictures
 layout: deps
-	$(PYTHON) layout/nipaf_bq1.py
+	$(PYTHON) layout/nipaf_biquad.py nipaf_bq1 nipaf_bq2
 
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/gds/nipaf_bq1.gds doc/layout_bq1.png
+	$(PYTHON) scripts/layout_png.py build/gds/nipaf_bq2.gds doc/layout_bq2.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# nipaf_bq1.py  layout of the first biquad
+# nipaf_biquad.py  layout of the two biquads
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -11,11 +11,11 @@ import sys
 try:
     import gdstk
 except ImportError:
-    sys.exit("nipaf_bq1.py: the gdstk package is not installed (pip install gdstk)")
+    sys.exit("nipaf_biquad.py: the gdstk package is not installed (pip install gdstk)")
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "nipaf_bq1.gds"
-SCHEMATICS = ["cells/nipaf_bq1.spice", "cells/nipaf_gm.spice", "cells/nipaf_cmfb.spice"]
+OUTPUT = ROOT / "build" / "gds"
+SUBCELLS = ["cells/nipaf_gm.spice", "cells/nipaf_cmfb.spice"]
 
 # ----------------------------------------------------------------------------
 # GDS layers
@@ -121,31 +121,45 @@ REF_RES_WL      = 11800.0    # reference resistor length times wref
 MIRROR_RES      = 59.0
 MIRROR_SEGMENTS = 5
 
-# units: name, size, wells (INP INN), drains (OUTN OUTP), load gate
-UNITS = [
-    ("xin",   1.047, ("INP",  "INN"),  ("AN",   "AP"),   "VGA"),
-    ("xfb",   1.0,   ("OUTN", "OUTP"), ("AN",   "AP"),   "VGA"),
-    ("xint",  2.0,   ("AP",   "AN"),   ("OUTN", "OUTP"), "VGB"),
-    ("xdamp", 1.0,   ("OUTN", "OUTP"), ("OUTN", "OUTP"), "VGB"),
+# units: name, wells (INP INN), drains (OUTN OUTP), load gate
+UNIT_NETS = [
+    ("xin",   ("INP",  "INN"),  ("AN",   "AP"),   "VGA"),
+    ("xfb",   ("OUTN", "OUTP"), ("AN",   "AP"),   "VGA"),
+    ("xint",  ("AP",   "AN"),   ("OUTN", "OUTP"), "VGB"),
+    ("xdamp", ("OUTN", "OUTP"), ("OUTN", "OUTP"), "VGB"),
 ]
 
-# CMFB amplifiers: name, node pair, output, wref, wdiode
-CMFBS = [
-    ("xcma", ("AP", "AN"),     "VCNA", 82.3, 2.3),
-    ("xcmb", ("OUTP", "OUTN"), "VCNB", 88.0, 3.15),
+# CMFB amplifiers: name, node pair, output
+CMFB_NETS = [
+    ("xcma", ("AP", "AN"),     "VCNA"),
+    ("xcmb", ("OUTP", "OUTN"), "VCNB"),
 ]
 
+# capacitor nodes: positive and negative net
+CAP_NETS = {"A": ("AP", "AN"), "B": ("OUTP", "OUTN")}
+
 # ----------------------------------------------------------------------------
-# Capacitor array
+# Biquad sizes
 # ----------------------------------------------------------------------------
-# Units per floating half and per grounded side. cells/nipaf_bq1.spice holds
-# one instance per unit, in the same counts.
-CAP_UNIT        = 22.34
-CAP_COUNTS = {
-    "A": {"nets": ("AP", "AN"),     "floating": 27, "grounded": 55},
-    "B": {"nets": ("OUTP", "OUTN"), "floating": 3,  "grounded": 9},
+# units: size of each unit. cmfbs: wref and wdiode of each CMFB. cap_counts:
+# units per floating half and grounded units per side, for each node. Each
+# cells/<cell>.spice holds one MIM instance per drawn unit, in these counts.
+BIQUADS = {
+    "nipaf_bq1": {
+        "units":       {"xin": 1.047, "xfb": 1.0, "xint": 2.0, "xdamp": 1.0},
+        "cmfbs":       {"xcma": (82.3, 2.3), "xcmb": (88.0, 3.15)},
+        "cap_unit":    22.34,
+        "cap_counts":  {"A": (27, 55), "B": (3, 9)},
+        "cap_columns": 14,
+    },
+    "nipaf_bq2": {
+        "units":       {"xin": 1.047, "xfb": 1.0, "xint": 2.0, "xdamp": 1.0},
+        "cmfbs":       {"xcma": (82.3, 2.3), "xcmb": (88.0, 3.15)},
+        "cap_unit":    22.34,
+        "cap_counts":  {"A": (10, 20), "B": (11, 26)},
+        "cap_columns": 10,
+    },
 }
-CAP_COLUMNS     = 14
 
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUTP", "OUTN", "AP", "AN",
          "VBP", "VCM", "VCNA", "VCNB", "VGA", "VGB"]
@@ -446,10 +460,11 @@ def gm_row(size, wells, drains):
                          (wells[0], [a_right, dummy])])
 
 
-def load_row(units=UNITS):
+def load_row(sizes):
     """NMOS loads of the units, each pair around its shared source."""
     islands = []
-    for _, size, _, drains, gate in units:
+    for name, _, drains, gate in UNIT_NETS:
+        size = sizes[name]
         w = snap(LOAD_W * size)
         order = drains if len(islands) % 2 == 0 else drains[::-1]
         islands.append(island(w, LOAD_L, [gate, gate], [order[0], "VSS", order[1]]))
@@ -582,30 +597,27 @@ def resistor_block(prefix, wref):
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
-def cap_pattern():
+def cap_pattern(counts, columns):
     """Unit kinds per array position, with a ring of dummies around.
 
     Each kind is (top net, bottom net), and units come in pairs of the two
     sides. Node B takes the middle rows. Pair slots are ranked row by row,
     each row shifted by three slots, so that the floating pairs spread over
-    rows and columns, and
-    the order within a pair alternates from one pair of its kind to the next.
-    The floating halves therefore swap plates evenly.
+    rows and columns, and the order within a pair alternates from one pair
+    of its kind to the next. The floating halves therefore swap plates
+    evenly.
     """
-    pairs_per_row = CAP_COLUMNS // 2
-    rows = {}
-    for node, table in CAP_COUNTS.items():
-        count = table["floating"] + table["grounded"]
-        rows[node] = -(-count // pairs_per_row)
+    pairs_per_row = columns // 2
+    rows = {node: -(-sum(count) // pairs_per_row) for node, count in counts.items()}
     order = ["A"] * (rows["A"] // 2) + ["B"] * rows["B"] + ["A"] * (rows["A"] - rows["A"] // 2)
 
     grid = []
-    seen = {node: 0 for node in CAP_COUNTS}
-    placed = {(node, floating): 0 for node in CAP_COUNTS for floating in (False, True)}
+    seen = {node: 0 for node in counts}
+    placed = {(node, floating): 0 for node in counts for floating in (False, True)}
     for r, node in enumerate(order):
-        table = CAP_COUNTS[node]
-        p, n = table["nets"]
-        count = table["floating"] + table["grounded"]
+        p, n = CAP_NETS[node]
+        halves = counts[node][0]
+        count = sum(counts[node])
         i = seen[node]
         seen[node] += 1
         row = []
@@ -614,7 +626,7 @@ def cap_pattern():
             if rank >= count:
                 row += [("VSS", "VSS"), ("VSS", "VSS")]
                 continue
-            floating = (rank * table["floating"]) // count != ((rank + 1) * table["floating"]) // count
+            floating = (rank * halves) // count != ((rank + 1) * halves) // count
             units = [(p, n), (n, p)] if floating else [(p, "VSS"), (n, "VSS")]
             if placed[node, floating] % 2:
                 units.reverse()
@@ -622,16 +634,16 @@ def cap_pattern():
             row += units
         grid.append(row)
     ring = [("VSS", "VSS")]
-    width = CAP_COLUMNS + 2
+    width = columns + 2
     return [ring * width] + [ring + row + ring for row in grid] + [ring * width]
 
 
-def cap_array():
+def cap_array(sizes):
     """Unit caps with top-plate buses in met4 over each row and bottom-plate
     buses in met2 below it. Buses leave at the right edge on met4."""
     shapes = Shapes()
-    u = CAP_UNIT
-    grid = cap_pattern()
+    u = sizes["cap_unit"]
+    grid = cap_pattern(sizes["cap_counts"], sizes["cap_columns"])
     px = u + CAP_GAP_X
     py = u + CAP_GAP_Y
     x_edge = (len(grid[0]) - 1) * px + u + CAP_EDGE
@@ -730,12 +742,13 @@ def spine_field(shapes, exports, x0, top, ports):
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
-def device_rows():
+def device_rows(sizes):
     rows = []
-    for _, size, wells, drains, _ in UNITS:
-        rows.append(gm_row(size, wells, drains))
-    rows.append(load_row())
-    for name, nodes, output, wref, wdiode in CMFBS:
+    for name, wells, drains, _ in UNIT_NETS:
+        rows.append(gm_row(sizes["units"][name], wells, drains))
+    rows.append(load_row(sizes["units"]))
+    for name, nodes, output in CMFB_NETS:
+        wref, wdiode = sizes["cmfbs"][name]
         prefix = name + "."
         rows.append(mirror_row(prefix, output, wdiode))
         rows.append(resistor_block(prefix, wref))
@@ -789,27 +802,69 @@ def write_gds(shapes, name, path):
     library.write_gds(str(path))
 
 
-def check_inputs():
+def check_inputs(names):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        sys.exit("nipaf_bq1.py: PDK_ROOT is not set")
+        sys.exit("nipaf_biquad.py: PDK_ROOT is not set")
     tech = pathlib.Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
     if not tech.is_file():
-        sys.exit(f"nipaf_bq1.py: no sky130A kit under {pdk} ({tech} is missing)")
-    for name in SCHEMATICS:
-        if not (ROOT / name).is_file():
-            sys.exit(f"nipaf_bq1.py: schematic {name} is missing")
+        sys.exit(f"nipaf_biquad.py: no sky130A kit under {pdk} ({tech} is missing)")
+    for name in names:
+        if name not in BIQUADS:
+            sys.exit(f"nipaf_biquad.py: no cell {name} (cells: {', '.join(BIQUADS)})")
+        for schematic in [f"cells/{name}.spice"] + SUBCELLS:
+            if not (ROOT / schematic).is_file():
+                sys.exit(f"nipaf_biquad.py: schematic {schematic} is missing")
+
+
+def centroids(grid, sizes):
+    """Offset of each capacitor group's centroid from the array centre, in um.
+
+    Groups are keyed (node, top net, bottom net); a node's own key is (node,).
+    """
+    px = sizes["cap_unit"] + CAP_GAP_X
+    py = sizes["cap_unit"] + CAP_GAP_Y
+    centre = ((len(grid[0]) - 1) / 2, (len(grid) - 1) / 2)
+    node_of = {net: node for node, nets in CAP_NETS.items() for net in nets}
+    sums = {}
+    for r, row in enumerate(grid):
+        for c, (top, bottom) in enumerate(row):
+            if top == "VSS":
+                continue
+            for key in ((node_of[top], top, bottom), (node_of[top],)):
+                x, y, count = sums.get(key, (0.0, 0.0, 0))
+                sums[key] = (x + c - centre[0], y + r - centre[1], count + 1)
+    return {key: (px * x / count, py * y / count) for key, (x, y, count) in sums.items()}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw nipaf_bq1.")
-    parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
+    parser = argparse.ArgumentParser(description="Draw the NIPAF biquads.")
+    parser.add_argument("cells", nargs="*", default=list(BIQUADS))
+    parser.add_argument("--out", type=pathlib.Path, default=OUTPUT, help="folder of the GDS files")
     args = parser.parse_args()
-    check_inputs()
-    array, _ = cap_array()
-    cell = assemble(array, device_rows(), PORTS)
-    write_gds(cell, "nipaf_bq1", args.out)
-    print(f"{args.out}: {cell.width:.1f} x {cell.height:.1f} um")
+    check_inputs(args.cells)
+
+    for name in args.cells:
+        sizes = BIQUADS[name]
+        array, grid = cap_array(sizes)
+        cell = assemble(array, device_rows(sizes), PORTS)
+        path = args.out / f"{name}.gds"
+        write_gds(cell, name, path)
+
+        (x0, y0), (x1, y1) = bounding_box(cell)
+        print(f"{path}: {name} bounding box ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f}) um, "
+              f"{x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) * 1e-6:.4f} mm2")
+        for key, (dx, dy) in sorted(centroids(grid, sizes).items()):
+            group = f"node {key[0]}" if len(key) == 1 else f"  {key[1]} over {key[2]}"
+            print(f"  {group:<20} centroid offset ({dx:+.2f}, {dy:+.2f}) um")
+
+
+def bounding_box(shapes):
+    x0 = min(r[1] for r in shapes.rects)
+    y0 = min(r[2] for r in shapes.rects)
+    x1 = max(r[3] for r in shapes.rects)
+    y1 = max(r[4] for r in shapes.rects)
+    return (x0, y0), (x1, y1)
 
 
 if __name__ == "__main__":
