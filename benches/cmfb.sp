@@ -34,7 +34,7 @@ vinton HOLD INTON dc 0
 vdaop  HOLD DAOP dc 0
 vdaon  HOLD DAON dc 0
 
-* VCN wiring, the estimate of nipaf_bq2
+* VCN wiring (estimate)
 cvca VCNA VSS 20f
 cvcb VCNB VSS 20f
 

@@ -23,35 +23,158 @@ xdamp VDDA VSS OUTN OUTP OUTP OUTN VBP VGB nipaf_gm
 xcma VDDA VSS AP   AN   VCM VBP VCNA nipaf_cmfb wref=82.3 wdiode=2.3
 xcmb VDDA VSS OUTP OUTN VCM VBP VCNB nipaf_cmfb wref=88.0 wdiode=3.15
 
-* node A, 62.1 pF per side
-* floating halves with opposite bottom plates, grounded share a third,
-* centred by a fit of the section's response, then trimmed with the
-* unit of nipaf_bq1 after extraction
-xcfa1 AP AN  sky130_fd_pr__cap_mim_m3_1 w=69.61 l=69.61
-xcfa2 AN AP  sky130_fd_pr__cap_mim_m3_1 w=69.61 l=69.61
-xcga1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=101.63 l=101.63
-xcga2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=101.63 l=101.63
+* capacitors
+* Every 22.50 um unit is drawn as one cap_mim_m3_1 in the array of the layout,
+* so each is one instance here, top plate first. Per side, node A holds 10
+* units in each floating half and 20 grounded, node B 11 and 26. Both biquads
+* share the unit, set on the filter with both extracted, so that the slow and
+* fast cutoffs sit equally far inside the window.
+* The floating halves have opposite bottom plates.
 
-* node B, 77.7 pF per side
-xcfb1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=73.80 l=73.80
-xcfb2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=73.80 l=73.80
-xcgb1 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=113.79 l=113.79
-xcgb2 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=113.79 l=113.79
+* node A, floating half with AN below
+xcfa1_01 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_02 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_03 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_04 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_05 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_06 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_07 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_08 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_09 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa1_10 AP   AN   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
 
-* wells, drains, bottom plates and wiring (estimate)
-* Each unit's input wells are about 1100 um^2 each (0.12 pF) and its drains
-* 10 fF. The floating halves put 2 % of their value on the substrate and each
-* node has 50 fF of routing. nipaf_bq1 is drawn and extracted, so its units
-* and CMFBs carry no estimates of their own and these sit at this level.
-* The CMFBs' inner SUM node (20 fF) can't be reached from here and is left
-* out, beside the several pF of its mirror gates.
-cinp INP  VSS 0.12p
-cinn INN  VSS 0.12p
-cpa  AP   VSS 0.28p
-cna  AN   VSS 0.28p
-cpb  OUTP VSS 0.55p
-cnb  OUTN VSS 0.55p
-cvca VCNA VSS 20f
-cvcb VCNB VSS 20f
+* node A, floating half with AP below
+xcfa2_01 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_02 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_03 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_04 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_05 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_06 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_07 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_08 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_09 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfa2_10 AN   AP   sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+
+* node A, grounded
+xcga1_01 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_02 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_03 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_04 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_05 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_06 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_07 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_08 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_09 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_10 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_11 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_12 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_13 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_14 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_15 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_16 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_17 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_18 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_19 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga1_20 AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_01 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_02 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_03 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_04 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_05 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_06 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_07 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_08 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_09 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_10 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_11 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_12 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_13 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_14 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_15 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_16 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_17 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_18 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_19 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcga2_20 AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+
+* node B, floating half with OUTN below
+xcfb1_01 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_02 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_03 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_04 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_05 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_06 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_07 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_08 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_09 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_10 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb1_11 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+
+* node B, floating half with OUTP below
+xcfb2_01 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_02 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_03 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_04 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_05 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_06 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_07 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_08 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_09 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_10 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcfb2_11 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+
+* node B, grounded
+xcgb1_01 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_02 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_03 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_04 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_05 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_06 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_07 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_08 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_09 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_10 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_11 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_12 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_13 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_14 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_15 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_16 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_17 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_18 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_19 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_20 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_21 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_22 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_23 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_24 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_25 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb1_26 OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_01 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_02 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_03 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_04 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_05 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_06 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_07 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_08 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_09 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_10 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_11 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_12 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_13 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_14 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_15 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_16 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_17 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_18 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_19 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_20 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_21 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_22 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_23 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_24 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_25 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
+xcgb2_26 OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=22.50 l=22.50
 
 .ends nipaf_bq2

@@ -148,14 +148,14 @@ BIQUADS = {
     "nipaf_bq1": {
         "units":       {"xin": 1.047, "xfb": 1.0, "xint": 2.0, "xdamp": 1.0},
         "cmfbs":       {"xcma": (82.3, 2.3), "xcmb": (88.0, 3.15)},
-        "cap_unit":    22.34,
+        "cap_unit":    22.50,
         "cap_counts":  {"A": (27, 55), "B": (3, 9)},
         "cap_columns": 14,
     },
     "nipaf_bq2": {
         "units":       {"xin": 1.047, "xfb": 1.0, "xint": 2.0, "xdamp": 1.0},
         "cmfbs":       {"xcma": (82.3, 2.3), "xcmb": (88.0, 3.15)},
-        "cap_unit":    22.34,
+        "cap_unit":    22.50,
         "cap_counts":  {"A": (10, 20), "B": (11, 26)},
         "cap_columns": 10,
     },
