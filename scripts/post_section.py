@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# post_bq1.py  natural frequency and Q of the first section
+# post_section.py  natural frequency and Q of one section
 # ----------------------------------------------------------------------------
 
 import math
+import sys
 
 import measure
 
 
 def measure_section():
+    if len(sys.argv) != 2:
+        raise measure.MeasureError("usage: post_section.py RESPONSE.dat")
     folder = measure.run_dir()
-    f, (H,) = measure.read_wrdata(folder / "bq1.dat", complex_=True, count=1)
+    f, (H,) = measure.read_wrdata(folder / sys.argv[1], complex_=True, count=1)
 
     # the first fit only places the band, the second reads the section
     f0, _, _ = measure.biquad_fit(f, H, 20e3)

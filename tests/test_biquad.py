@@ -80,9 +80,9 @@ def test_fit_zero_point():
 # Post script
 # ----------------------------------------------------------------------------
 
-def run_post(folder):
+def run_post(folder, *arguments):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "post_bq1.py")],
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "post_section.py"), *arguments],
                           env=env, capture_output=True, text=True)
 
 
@@ -91,25 +91,42 @@ def figures(stdout):
             (line.split("=") for line in stdout.splitlines() if "=" in line)}
 
 
-def test_post_bq1(tmp_path):
-    write_wrdata(tmp_path / "bq1.dat", FREQ, section(FREQ, 9.3e3, 0.55, 0.99))
-    result = run_post(tmp_path)
+@pytest.mark.parametrize("name, f0, q", [("bq1.dat", 9.3e3, 0.55), ("bq2.dat", 9.7e3, 1.306)])
+def test_post_section(tmp_path, name, f0, q):
+    write_wrdata(tmp_path / name, FREQ, section(FREQ, f0, q, 0.99))
+    result = run_post(tmp_path, name)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["f0_hz"] == pytest.approx(9.3e3, rel=1e-3)
-    assert values["q"] == pytest.approx(0.55, rel=1e-3)
+    assert values["f0_hz"] == pytest.approx(f0, rel=1e-3)
+    assert values["q"] == pytest.approx(q, rel=1e-3)
     assert values["gain_db"] == pytest.approx(20 * math.log10(0.99), abs=1e-3)
 
 
-def test_post_bq1_missing(tmp_path):
-    result = run_post(tmp_path)
+def test_post_section_reads_the_named_file(tmp_path):
+    write_wrdata(tmp_path / "bq1.dat", FREQ, section(FREQ, 9.3e3, 0.55))
+    write_wrdata(tmp_path / "bq2.dat", FREQ, section(FREQ, 9.7e3, 1.306))
+    first = figures(run_post(tmp_path, "bq1.dat").stdout)
+    second = figures(run_post(tmp_path, "bq2.dat").stdout)
+    assert first["q"] == pytest.approx(0.55, rel=1e-3)
+    assert second["q"] == pytest.approx(1.306, rel=1e-3)
+
+
+def test_post_section_missing(tmp_path):
+    result = run_post(tmp_path, "bq2.dat")
     assert result.returncode != 0
     assert "no such file" in result.stderr
 
 
-def test_post_bq1_real_data_fails(tmp_path):
+def test_post_section_without_file_name_fails(tmp_path):
+    write_wrdata(tmp_path / "bq1.dat", FREQ, section(FREQ, 9.3e3, 0.55))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
+
+
+def test_post_section_real_data_fails(tmp_path):
     # magnitudes alone (a real vector) are not a section response
     H = np.abs(section(FREQ, 9.3e3, 0.55))
     write_wrdata(tmp_path / "bq1.dat", FREQ, H)
-    result = run_post(tmp_path)
+    result = run_post(tmp_path, "bq1.dat")
     assert result.returncode != 0
