@@ -205,3 +205,10 @@ def node_capacitances(found, names, mim_value):
             key = tuple(sorted((na, nb)))
         total[key] = total.get(key, 0.0) + value
     return total
+
+
+def require_capacitors(total, nodes):
+    """Fail if any of nodes has no capacitor in total (a cell left out of the netlist)."""
+    bare = [node for node in nodes if not any(node in key for key in total)]
+    if bare:
+        raise ParameterError(f"no capacitor on {', '.join(bare)}")

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure
 import nipaf_model as model
 from parameters import (ParameterError, figures, flatten_capacitors, node_capacitances,
-                        read_netlist, spice_number, sweep_grid, table)
+                        read_netlist, require_capacitors, spice_number, sweep_grid, table)
 
 SUPPLY_SAMPLES = 30
 F_TONE = 1e3
@@ -35,8 +35,7 @@ NETS = {
     "A2P": "xdut.xcore.A2P", "A2N": "xdut.xcore.A2N",
     "B2P": "OUTP", "B2N": "OUTN",
 }
-FILTER_FILES = ["cells/nipaf_bq2.spice", "cells/nipaf_core.spice", "cells/nipaf.spice",
-                "benches/drive.inc"]
+FILTER_FILES = ["cells/nipaf_core.spice", "cells/nipaf.spice", "benches/drive.inc"]
 
 
 class BenchError(Exception):
@@ -199,7 +198,9 @@ def capacitances(runner):
     if not sizes:
         raise BenchError("no MIM capacitor found on the filter's nodes")
     values = mim_values(runner, sizes)
-    return node_capacitances(found, NETS, lambda w, l: values[(w, l)])
+    caps = node_capacitances(found, NETS, lambda w, l: values[(w, l)])
+    require_capacitors(caps, [node for node in NETS if not node.startswith("IN")])
+    return caps
 
 
 def drive_bandwidth():

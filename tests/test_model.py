@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import nipaf_model as model
 from nipaf_model import Placed
 from parameters import (ParameterError, figures, flatten_capacitors, node_capacitances,
-                        read_netlist, spice_number, sweep_grid, table)
+                        read_netlist, require_capacitors, spice_number, sweep_grid, table)
 
 CASES = ROOT / "tests" / "cases" / "model"
 GM = 3e-6
@@ -235,6 +235,16 @@ def test_netlist_capacitances():
     assert caps[("AN", None)] == pytest.approx(0.5e-12)
     assert caps[("OUTP", None)] == pytest.approx(2e-12)
     assert len(caps) == 4
+
+
+def test_node_without_capacitor_fails():
+    subckts, top = read_netlist([(CASES / "caps.spice").read_text()])
+    names = {"AP": "AP", "AN": "AN", "OUTP": "OUTP", "OUTN": "OUTN"}
+    caps = node_capacitances(flatten_capacitors(subckts, top, set(names.values())), names,
+                             lambda w, l: 2e-15 * w * l)
+    require_capacitors(caps, ["AP", "AN", "OUTP"])
+    with pytest.raises(ParameterError, match="no capacitor on OUTN"):
+        require_capacitors(caps, ["AP", "AN", "OUTP", "OUTN"])
 
 
 def test_unterminated_subckt_fails():
