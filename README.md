@@ -94,7 +94,7 @@ packages in requirements.txt with pip):
 | `make check` | the project's test command: the pytest tests, then `make layout`, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
 
 `make model CORNER=tt` runs the model bench at one corner and draws the model's
-curves against the transistors' into build/model/tt/. `make layout` draws nipaf_bq1 into build/gds/ and `make layout-png` redraws doc/layout_bq1.png from it. `make crossings` runs the block benches at the crossings. `make tables` regenerates the device tables in tables/ and `make datasheet`
+curves against the transistors' into build/model/tt/. `make layout` draws nipaf_bq1 and nipaf_bq2 into build/gds/ and `make layout-png` redraws doc/layout_bq1.png and doc/layout_bq2.png from them. `make crossings` runs the block benches at the crossings. `make tables` regenerates the device tables in tables/ and `make datasheet`
 writes the datasheet's characteristics table (doc/characteristics.rst) and
 redraws its curves from the last sign-off run, which it runs first on a fresh
 clone. `.ci/run` installs
