@@ -669,7 +669,9 @@ def cap_array(sizes):
                         shapes.square("via3", x + 0.3 + VIA3 / 2 + i * VIA3_PITCH, yt + dy, VIA3)
             else:
                 # dummy: top plate to its own bottom plate through a via3 outside capm
-                dx = x + u / 4
+                # The centre goes on the 0.01 um grid first, because vias placed
+                # from a centre on a 5 nm step round apart unevenly (via3.2).
+                dx = round((x + u / 4) / 0.01) * 0.01
                 for i in range(2):
                     for j in range(2):
                         shapes.square("via3", dx - 0.2 + 0.4 * i, y + 0.4 + 0.4 * j, VIA3)
