@@ -172,6 +172,43 @@ def sine_fit(t, v, f0):
     return SineFit(math.hypot(a, b), math.atan2(-b, a), float(offset), rms)
 
 
+class Drift(NamedTuple):
+    mean: float         # V, last period less first
+    amplitude_db: float
+
+
+def period_drift(t, v, f0, periods):
+    """Change of mean and tone amplitude from the first to the last period.
+
+    The record's last whole periods are taken, as thd_db takes them, and
+    each end period gets its own sine fit.
+    """
+    if int(periods) != periods or periods < 2:
+        raise MeasureError(f"drift needs two or more whole periods, not {periods}")
+    stop = np.asarray(t, dtype=float)[-1]
+    first = sine_fit(*window(t, v, stop - periods / f0, stop - (periods - 1) / f0), f0)
+    last = sine_fit(*window(t, v, stop - 1 / f0, stop), f0)
+    if first.amplitude == 0 or last.amplitude == 0:
+        raise MeasureError(f"no tone at {f0:.6g} Hz in the first or last period")
+    return Drift(last.offset - first.offset, 20 * math.log10(last.amplitude / first.amplitude))
+
+
+def check_drift(t, v, f0, periods, mean_max=50e-6, amplitude_max_db=0.01):
+    """Refuse a record that is still settling across its analysed periods.
+
+    A rectangular window of few periods reads a drift as distortion, about
+    0.1 dB of THD for 90 uV across two periods.
+    """
+    drift = period_drift(t, v, f0, periods)
+    if abs(drift.mean) > mean_max:
+        raise MeasureError(f"record drifts: mean moves {1e6 * drift.mean:+.1f} uV from the "
+                           f"first to the last period, more than {1e6 * mean_max:.0f} uV")
+    if abs(drift.amplitude_db) > amplitude_max_db:
+        raise MeasureError(f"record drifts: amplitude moves {drift.amplitude_db:+.4f} dB from "
+                           f"the first to the last period, more than {amplitude_max_db:g} dB")
+    return drift
+
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------

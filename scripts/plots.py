@@ -16,6 +16,7 @@ import numpy as np
 
 import characteristics
 import measure
+import post_thd
 import post_wake
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -191,13 +192,16 @@ def thd_spectrum(run, out, note):
     for corner in CORNERS:
         t, (v,) = measure.read_wrdata(Path(run) / "spec" / "thd" / f"{corner}_sample_1" / "thd.dat",
                                       count=1)
-        times, values = measure.window(t, v, t[-1] - 10e-3, t[-1])
-        uniform = np.linspace(times[0], times[-1], 2 ** 14, endpoint=False)
+        periods = round(post_thd.WINDOW * 1e3)
+        times, values = measure.window(t, v, t[-1] - post_thd.WINDOW, t[-1])
+
+        # whole periods, so a rectangular window puts every harmonic on a bin
+        uniform = np.linspace(times[0], times[-1], 2 ** 12, endpoint=False)
         sampled = np.interp(uniform, times, values)
-        spectrum = np.abs(np.fft.rfft(sampled * np.hanning(len(sampled))))
+        spectrum = np.abs(np.fft.rfft(sampled))
         freq = np.fft.rfftfreq(len(sampled), uniform[1] - uniform[0])
         level = 20 * np.log10(spectrum / spectrum.max() + 1e-12)
-        thd = measure.thd_db(t, v, 1e3, 10)
+        thd = measure.thd_db(t, v, 1e3, periods)
         axis.plot(freq / 1e3, level, label=f"{corner}, sample 1: THD {thd:.1f} dB")
     axis.set_xlim(0, 10)
     axis.set_ylim(-120, 5)

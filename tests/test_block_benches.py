@@ -42,8 +42,10 @@ def run_bench(tmp_path, bench, cells, drop=None, **params):
     lines = [f"* {bench} on {cells}", text, ".param vdd=0.9", *body]
     (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
 
-    # The benches run in the HSPICE mode of the sign-off's ngspice set-up.
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    # The benches run in the HSPICE mode of the sign-off's ngspice set-up,
+    # which also finds the benches' own include files from the project root.
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n"
+                                         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     figures = {}
@@ -238,3 +240,70 @@ def test_bench_without_unit_cell_fails(tmp_path, bench, cells):
     result, figures = run_bench(tmp_path, bench, cells, drop="nipaf_gm")
     assert result.returncode != 0
     assert not figures
+
+
+# ----------------------------------------------------------------------------
+# Operating-point check of the THD and ripple benches
+# ----------------------------------------------------------------------------
+
+OP_CHECK_CELLS = "op_check_standin.spice"
+
+REFUSED_STATES = [
+    ({"iref": "390n"}, "reference current 390"),
+    ({"iref": "1250n"}, "reference current 1250"),
+    ({"iref": "1900n"}, "reference current 1900"),
+    ({"kick": "150m"}, "start-up kick at 150 mV"),
+    ({"rel": "0.2"}, "overcurrent release rel at 200 mV"),
+    ({"vfb": "0.145"}, "V_FB 145 mV is below 150 mV"),
+    ({"vfb": "0.215"}, "V_FB 215 mV is above 210 mV"),
+]
+
+
+@pytest.mark.parametrize("iref", [529e-9, 600e-9, 833e-9])
+def test_thd_bench_nominal_state(tmp_path, iref):
+    result, figures = run_bench(tmp_path, "thd", OP_CHECK_CELLS, iref=iref)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["op_iref_na"] == pytest.approx(1e9 * iref, abs=0.1)
+    assert figures["op_kick_mv"] == pytest.approx(10, rel=1e-6)
+    assert figures["op_rel_mv"] == pytest.approx(900, rel=1e-6)
+    assert figures["op_vfb_mv"] == pytest.approx(180, rel=1e-6)
+
+    # outputs swing 50 mV each side about VCM, so the least V_SD is V_FB less 50 mV
+    assert figures["vsd_min_mv"] == pytest.approx(130, abs=0.01)
+    data = np.loadtxt(tmp_path / "thd.dat")
+    assert data[0, 0] == 0
+    assert data[-1, 0] == pytest.approx(2.5e-3, rel=1e-9)
+    assert np.max(np.abs(data[:, 1])) == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("state, message", REFUSED_STATES)
+def test_thd_bench_refuses_state(tmp_path, state, message):
+    result, _ = run_bench(tmp_path, "thd", OP_CHECK_CELLS, **state)
+    assert failed_with(result, message)
+    assert not (tmp_path / "thd.dat").exists()
+
+
+def test_ripple_bench_nominal_state(tmp_path):
+    result, figures = run_bench(tmp_path, "ripple", OP_CHECK_CELLS)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["op_iref_na"] == pytest.approx(600, abs=0.1)
+    data = np.loadtxt(tmp_path / "ripple.dat")
+    assert data[0, 0] == 0
+    assert data[-1, 0] == pytest.approx(21e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("state, message", REFUSED_STATES)
+def test_ripple_bench_refuses_state(tmp_path, state, message):
+    result, _ = run_bench(tmp_path, "ripple", OP_CHECK_CELLS, **state)
+    assert failed_with(result, message)
+    assert not (tmp_path / "ripple.dat").exists()
+
+
+@pytest.mark.parametrize("first, late, passes", [("10m", "300m", True), ("300m", "10m", False)])
+def test_ripple_bench_checks_first_point(tmp_path, first, late, passes):
+    result, figures = run_bench(tmp_path, "ripple", OP_CHECK_CELLS, kick=first, kick_late=late)
+    if passes:
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert figures["op_kick_mv"] == pytest.approx(10, rel=1e-6)
+    else:
+        assert failed_with(result, "start-up kick at 300 mV")

@@ -262,6 +262,71 @@ def test_sine_fit_too_few_samples():
 
 
 # ----------------------------------------------------------------------------
+# Drift across the analysed periods
+# ----------------------------------------------------------------------------
+
+def drifting_tone(mean_drift=0.0, amplitude_drift_db=0.0, stop=2.5e-3, f0=1e3):
+    """Two analysed periods after 0.5 ms, on the 1 us grid that linearize writes.
+
+    The mean ramps by mean_drift and the amplitude grows by amplitude_drift_db
+    per period, over the whole record.
+    """
+    t = np.linspace(0, stop, round(stop / 1e-6) + 1)
+    growth = math.log(10 ** (amplitude_drift_db / 20)) * f0
+    v = 0.02 + tone(t, 0.1, f0, [(3, -40.0)]) * np.exp(growth * t) + mean_drift * f0 * t
+    return t, v
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_known_answer(sign):
+    t, v = drifting_tone(sign * 30e-6, sign * 0.005)
+    drift = measure.period_drift(t, v, 1e3, 2)
+    assert drift.mean == pytest.approx(sign * 30e-6, abs=0.5e-6)
+    assert drift.amplitude_db == pytest.approx(sign * 0.005, abs=1e-4)
+
+
+def test_drift_takes_periods_from_the_end():
+    t, v = drifting_tone()
+    v[t < 0.5e-3] += 5e-3 * (1 - t[t < 0.5e-3] / 0.5e-3)
+    drift = measure.period_drift(t, v, 1e3, 2)
+    assert abs(drift.mean) < 0.1e-6
+    assert abs(drift.amplitude_db) < 1e-5
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_mean_just_over_refused(sign):
+    t, v = drifting_tone(mean_drift=sign * 55e-6)
+    with pytest.raises(MeasureError, match="record drifts: mean moves"):
+        measure.check_drift(t, v, 1e3, 2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_mean_just_under_passes(sign):
+    t, v = drifting_tone(mean_drift=sign * 45e-6)
+    assert measure.check_drift(t, v, 1e3, 2).mean == pytest.approx(sign * 45e-6, abs=0.5e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_amplitude_just_over_refused(sign):
+    t, v = drifting_tone(amplitude_drift_db=sign * 0.011)
+    with pytest.raises(MeasureError, match="record drifts: amplitude moves"):
+        measure.check_drift(t, v, 1e3, 2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_amplitude_just_under_passes(sign):
+    t, v = drifting_tone(amplitude_drift_db=sign * 0.009)
+    drift = measure.check_drift(t, v, 1e3, 2)
+    assert drift.amplitude_db == pytest.approx(sign * 0.009, abs=1e-4)
+
+
+def test_drift_needs_two_periods():
+    t, v = drifting_tone()
+    with pytest.raises(MeasureError, match="two or more whole periods"):
+        measure.check_drift(t, v, 1e3, 1)
+
+
+# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 
@@ -564,9 +629,55 @@ def test_post_thd_other_tone(tmp_path):
 
 
 def test_post_thd_too_short(tmp_path):
-    write_thd_record(tmp_path / "thd.dat", stop=8e-3)
+    write_thd_record(tmp_path / "thd.dat", stop=1.5e-3)
     result, _ = run_post("post_thd.py", tmp_path)
-    assert_fails(result, "fewer than 10")
+    assert_fails(result, "fewer than 2")
+
+
+def test_post_thd_third_harmonic(tmp_path):
+    t, v = drifting_tone()
+    v[t < 0.5e-3] *= 1 + 5 * (0.5e-3 - t[t < 0.5e-3]) / 0.5e-3
+    write_wrdata(tmp_path / "thd.dat", t, v)
+    result, figures = run_post("post_thd.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["vout_vpp"] == pytest.approx(0.2, rel=1e-3)
+    assert abs(figures["drift_mean_uv"]) < 0.1
+
+
+@pytest.mark.parametrize("planted, words", [
+    ({"mean_drift": 55e-6}, "mean moves +55.0 uV"),
+    ({"mean_drift": -55e-6}, "mean moves -55.0 uV"),
+    ({"amplitude_drift_db": 0.011}, "amplitude moves +0.0110 dB"),
+    ({"amplitude_drift_db": -0.011}, "amplitude moves -0.0110 dB"),
+])
+def test_post_thd_drift_refused(tmp_path, planted, words):
+    write_wrdata(tmp_path / "thd.dat", *drifting_tone(**planted))
+    result, _ = run_post("post_thd.py", tmp_path)
+    assert_fails(result, words)
+
+
+@pytest.mark.parametrize("planted", [{"mean_drift": 45e-6}, {"amplitude_drift_db": -0.009}])
+def test_post_thd_drift_under_bound(tmp_path, planted):
+    write_wrdata(tmp_path / "thd.dat", *drifting_tone(**planted))
+    result, figures = run_post("post_thd.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_post_thd_missing(tmp_path):
+    result, _ = run_post("post_thd.py", tmp_path)
+    assert_fails(result, "thd.dat: no such file")
+
+
+def test_post_thd_garbled(tmp_path):
+    t, v = drifting_tone()
+    write_wrdata(tmp_path / "thd.dat", t, v)
+    lines = (tmp_path / "thd.dat").read_text().splitlines()
+    lines[1200] = lines[1200].replace("e-0", "x-0", 1)
+    (tmp_path / "thd.dat").write_text("\n".join(lines) + "\n")
+    result, _ = run_post("post_thd.py", tmp_path)
+    assert_fails(result, "thd.dat:1201: not a number")
 
 
 def write_wake_record(path, t0=0.2e-3, early_gain_db=-0.3, stop=None, with_time=False,
@@ -665,13 +776,17 @@ def test_post_stability_no_crossing(tmp_path):
     assert_fails(result, "loop_weak.dat: |T| never crosses 1")
 
 
-def write_ripple_record(path, peak):
+def write_ripple_record(path, peak, stop=12e-6):
     # ten times the steps in the high half, as ngspice takes around edges
-    t = uneven_time(4e-6, 2e-9)
+    t = uneven_time(stop, 2e-9)
     high = np.sin(2 * np.pi * 1e6 * t + 0.1) > 0
     t = np.union1d(t, (t[high][:, None] + np.linspace(0, 2e-9, 10, endpoint=False)).ravel())
-    t = t[t <= 4e-6]
-    write_wrdata(path, t, 0.72 + peak * np.sign(np.sin(2 * np.pi * 1e6 * t + 0.1)))
+    t = t[t <= stop]
+    v = 0.72 + peak * np.sign(np.sin(2 * np.pi * 1e6 * t + 0.1))
+
+    # a larger disturbance before the last 10 us, outside the measured window
+    v[t < stop - 10.2e-6] += 4 * peak
+    write_wrdata(path, t, v)
 
 
 def test_post_ripple(tmp_path):
@@ -681,6 +796,12 @@ def test_post_ripple(tmp_path):
     assert figures["rej_db"] == pytest.approx(40.0, abs=0.2)
     result, figures = run_post("post_ripple.py", tmp_path, RIPPLE_STEP_V="0.04")
     assert figures["rej_db"] == pytest.approx(46.02, abs=0.2)
+
+
+def test_post_ripple_too_short(tmp_path):
+    write_ripple_record(tmp_path / "ripple.dat", 0.2e-3, stop=8e-6)
+    result, _ = run_post("post_ripple.py", tmp_path)
+    assert_fails(result, "outside the record")
 
 
 def test_post_ripple_text(tmp_path):
