@@ -1,11 +1,9 @@
 * ----------------------------------------------------------------------------
 * op_check.inc  operating point against the nominal bias state
 * ----------------------------------------------------------------------------
-* Control lines, included after op, or after a transient from t = 0 whose
-* first point is its operating point, with the nodes below and the
-* reference current saved. A record that starts at the operating point has
-* no wake-up to show that the bias loop found its nominal state, so any
-* other state ends the run with quit 1.
+* Control lines, included right after op. A record that starts at the
+* operating point has no wake-up to show that the bias loop found its
+* nominal state, so any other state ends the run with quit 1.
 
 * limits
 * The current bounds are fixed, not a band around one nominal, because
@@ -28,17 +26,6 @@ let op_det_mv  = 1e3*v(xdut.xcore.xbias.det)
 let op_rel_mv  = 1e3*v(xdut.xcore.xbias.rel)
 let op_vdda_mv = 1e3*v(xdut.xcore.vdda)
 let op_vfb_mv  = op_vdda_mv - 1e3*v(vcm)
-
-* first point of a transient
-* After op these are scalars, which ngspice refuses to index.
-if length(op_iref_na) gt 1
-  let op_iref_na = op_iref_na[0]
-  let op_kick_mv = op_kick_mv[0]
-  let op_det_mv  = op_det_mv[0]
-  let op_rel_mv  = op_rel_mv[0]
-  let op_vdda_mv = op_vdda_mv[0]
-  let op_vfb_mv  = op_vfb_mv[0]
-end
 
 echo "op_iref_na = $&op_iref_na"
 echo "op_kick_mv = $&op_kick_mv"

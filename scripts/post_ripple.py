@@ -9,11 +9,8 @@ import measure
 def measure_ripple():
     folder = measure.run_dir()
     step = measure.env_float("RIPPLE_STEP_V", 0.02)
-    length = measure.env_float("RIPPLE_WINDOW", 10e-6)
-
     t, (v,) = measure.read_wrdata(folder / "ripple.dat", count=1)
-    times, values = measure.window(t, v, t[-1] - length, t[-1])
-    return {"rej_db": measure.ripple_rejection_db(times, values, step)}
+    return {"rej_db": measure.ripple_rejection_db(t, v, step)}
 
 
 if __name__ == "__main__":

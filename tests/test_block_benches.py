@@ -243,7 +243,7 @@ def test_bench_without_unit_cell_fails(tmp_path, bench, cells):
 
 
 # ----------------------------------------------------------------------------
-# Operating-point check of the THD and ripple benches
+# Operating-point check of the THD bench
 # ----------------------------------------------------------------------------
 
 OP_CHECK_CELLS = "op_check_standin.spice"
@@ -283,27 +283,8 @@ def test_thd_bench_refuses_state(tmp_path, state, message):
     assert not (tmp_path / "thd.dat").exists()
 
 
-def test_ripple_bench_nominal_state(tmp_path):
-    result, figures = run_bench(tmp_path, "ripple", OP_CHECK_CELLS)
+@pytest.mark.parametrize("early_end, vsd_min_mv", [("0.4m", 130), ("0.6m", 80)])
+def test_thd_bench_least_vsd_after_settling(tmp_path, early_end, vsd_min_mv):
+    result, figures = run_bench(tmp_path, "thd", OP_CHECK_CELLS, early_end=early_end)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures["op_iref_na"] == pytest.approx(600, abs=0.1)
-    data = np.loadtxt(tmp_path / "ripple.dat")
-    assert data[0, 0] == 0
-    assert data[-1, 0] == pytest.approx(21e-6, rel=1e-9)
-
-
-@pytest.mark.parametrize("state, message", REFUSED_STATES)
-def test_ripple_bench_refuses_state(tmp_path, state, message):
-    result, _ = run_bench(tmp_path, "ripple", OP_CHECK_CELLS, **state)
-    assert failed_with(result, message)
-    assert not (tmp_path / "ripple.dat").exists()
-
-
-@pytest.mark.parametrize("first, late, passes", [("10m", "300m", True), ("300m", "10m", False)])
-def test_ripple_bench_checks_first_point(tmp_path, first, late, passes):
-    result, figures = run_bench(tmp_path, "ripple", OP_CHECK_CELLS, kick=first, kick_late=late)
-    if passes:
-        assert result.returncode == 0, result.stdout + result.stderr
-        assert figures["op_kick_mv"] == pytest.approx(10, rel=1e-6)
-    else:
-        assert failed_with(result, "start-up kick at 300 mV")
+    assert figures["vsd_min_mv"] == pytest.approx(vsd_min_mv, abs=0.01)

@@ -2,10 +2,10 @@
 * op_check_standin.spice  stand-in filter for the operating-point check
 * ----------------------------------------------------------------------------
 * Sources set every node that op_check.inc reads, and the outputs follow the
-* input with a gain of one about VCM. kick steps from standin_kick to
-* standin_kick_late over 10 ns to 20 ns, after the operating point.
-.param standin_iref=600n standin_kick=10m standin_kick_late=10m standin_rel=0.9
-.param standin_vfb=0.18
+* input with a gain of one about VCM. a1p sits 100 mV above VCM until
+* standin_early_end, then at VCM.
+.param standin_iref=600n standin_kick=10m standin_rel=0.9
+.param standin_vfb=0.18 standin_early_end=0.4m
 
 * square-law device under the kit's device name, for the drain-current probe
 .subckt sky130_fd_pr__pfet_01v8_lvt d g s b
@@ -16,7 +16,7 @@ msky130_fd_pr__pfet_01v8_lvt d g s b pdiode w=10u l=1u
 .subckt standin_bias VDDA VSS
 xmc1  x1   x1  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt
 isink x1   VSS {standin_iref}
-vkick kick VSS pwl(0 {standin_kick} 10n {standin_kick} 20n {standin_kick_late})
+vkick kick VSS {standin_kick}
 vdet  det  VSS 0.13
 vrel  rel  VSS {standin_rel}
 .ends standin_bias
@@ -30,7 +30,8 @@ rpd   PD   VSS 1meg
 * unit nodes at VCM, outputs at VCM plus half the differential input
 eoutp OUTP VCM INP INN 0.5
 eoutn OUTN VCM INN INP 0.5
-ra1p  a1p  VCM 1k
+va1p  a1p  a1q  pwl(0 0.1 {standin_early_end} 0.1 {standin_early_end+10u} 0)
+ra1p  a1q  VCM 1k
 ra1n  a1n  VCM 1k
 rb1p  b1p  VCM 1k
 rb1n  b1n  VCM 1k
