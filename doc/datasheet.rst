@@ -620,23 +620,53 @@ junction areas of nipaf_vcm were tidied). Figure 4 shows the wake-up at the thre
 8. Layout
 ---------
 
-The first biquad, nipaf_bq1, is drawn by a gdstk script (``make layout``)
-and checked by ``signoff run signoff/nipaf_bq1.toml``. That run read SIGNOFF
-PASS on the layout of this revision: zero DRC errors in Magic's full rules and
-in the KLayout deck, an LVS match in netgen, the section's natural frequency
-on the extracted netlist (8.07 kHz worst, at slow) and the planted layout
-fault caught. Every bench of the whole filter simulates Magic's extraction of
-this cell. The second biquad is schematic and carries estimated wire loads.
-Figure 5 shows the cell.
+Both biquads are drawn by one gdstk script (``make layout``), which takes
+each cell's unit sizes, CMFB sizes and capacitor counts from one table and
+shares the device rows, contact strips and capacitor array between them.
+``signoff run signoff/nipaf_bq1.toml`` and ``signoff run
+signoff/nipaf_bq2.toml`` check each cell: zero DRC errors in Magic's full
+rules and in the KLayout deck, an LVS match in netgen, the section's natural
+frequency on the extracted netlist and the planted layout fault caught. Every
+bench of the whole filter simulates both cells from Magic's extraction, with
+each set of parallel fingers merged into one device (section 8.2). Figures 5
+and 6 show the cells.
 
 .. figure:: layout_bq1.png
 
-   nipaf_bq1 as drawn, 796.6 um x 430.8 um (drawn layout, from
+   nipaf_bq1 as drawn, 799.1 um x 433.1 um (drawn layout, from
    ``make layout-png``). The capacitor array is on the left, the device rows
    on the right.
 
-The cell measures 796.6 um x 430.8 um (0.343 mm2). The table below lists the
-matching used in it.
+.. figure:: layout_bq2.png
+
+   nipaf_bq2 as drawn, 701.9 um x 433.1 um (drawn layout, from
+   ``make layout-png``).
+
+The table below gives the size of each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Capacitor array
+     - Wiring capacitance
+   * - nipaf_bq1
+     - 799.1 um x 433.1 um
+     - 0.346 mm2
+     - 16 x 16 units, 188 active
+     - 12.5 pF
+   * - nipaf_bq2
+     - 701.9 um x 433.1 um
+     - 0.304 mm2
+     - 16 x 12 units, 134 active
+     - 11.4 pF
+
+8.1 Matching
+~~~~~~~~~~~~
+
+Both cells use the arrangements below.
 
 .. list-table::
    :header-rows: 1
@@ -659,17 +689,64 @@ matching used in it.
        stripes interleaved, the mirror resistors as chains of five
        segments
    * - Integrating capacitors
-     - 16 x 16 array of 22.34 um cap_mim_m3_1 units, 188 active and 68
-       dummies with both plates on VSS, 60 of them in the outer ring. Per
-       side, node A holds 27 units in each floating half and 55 grounded,
-       node B 3 and 9. The two floating halves of each node alternate unit
-       by unit, so their plates swap evenly.
+     - 22.50 um cap_mim_m3_1 units in pairs of the two sides, ranked along
+       diagonals (each row shifted by three pair slots), with a ring of
+       dummies whose plates are both on VSS. The floating units of a node
+       come in pairs of opposite plate order, so the two floating halves
+       swap plates evenly.
 
-The schematic of nipaf_bq1 follows the drawing device for device. Each MIM
+The unit counts per side are given below. Node A of nipaf_bq1 holds most of
+its capacitance, because its Q of 0.541 needs C_A well above 2 C_B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, node
+     - Units per floating half
+     - Grounded units per side
+     - Rows of the array
+   * - nipaf_bq1, A
+     - 27
+     - 55
+     - 6 above and 6 below node B
+   * - nipaf_bq1, B
+     - 3
+     - 9
+     - the 2 middle rows
+   * - nipaf_bq2, A
+     - 10
+     - 20
+     - 3 above and 3 below node B
+   * - nipaf_bq2, B
+     - 11
+     - 26
+     - the 8 middle rows
+
+nipaf_bq2 has the larger capacitance ratio (Q 1.306 needs
+2 C_B / C_A = 1.7 before the node gain is counted), so its node B, with 48
+unit capacitances per side against 40 at node A (a floating unit counts
+twice), takes the middle eight rows and node A is split into three rows
+above and three below. Each node's centroid then lies within 7.6 um of the
+array's centre, against a row pitch of 26.7 um. Node B's three empty pair
+slots fall in its top row, which puts its centroid 7.6 um below the centre.
+
+The schematics of both cells follow the drawing device for device. Each MIM
 unit, resistor segment and finger group is an instance of its own. The
-extraction adds 12.5 pF of wiring capacitance over the cell. It lowered the
-cutoff at tt from 9.58 kHz to 9.44 kHz, and the capacitors were then
-re-centred on the extracted netlist (design notes, section 6.5).
+capacitors are centred on the netlist with both biquads extracted by Magic,
+whose MIM model counts most of the met4-over-met3 coupling inside each unit
+a second time (about 4 % on the unit), so the cutoff of silicon is expected
+to lie that much higher than the extracted figures.
+
+8.2 Reduced extraction
+~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts one MOSFET per drawn finger (328 devices in nipaf_bq1), and
+each device costs the simulator about as much as the schematic's whole
+finger group. ``make layout`` therefore extracts each drawn cell from the GDS
+just written and merges every set of parallel fingers (same nets, L and
+finger width) into one device with W summed and nf the finger count, keeping
+every capacitor. The benches simulate that netlist. It is remade on every
+build and never committed.
 
 9. Known limits
 ---------------

@@ -377,8 +377,8 @@ the reference whose V_FB does not rise with temperature.
    saturation. A nfet_01v8_lvt of L 32 um has no model in the kit's binning
    as this flow reads it, so the stacks use L 16.
 
-6. Layout of nipaf_bq1
-----------------------
+6. Layout of the biquads
+------------------------
 
 6.1 Contact spacing from rounding
    Contacts placed at computed centres rounded unevenly onto the 5 nm grid
@@ -409,6 +409,61 @@ the reference whose V_FB does not rise with temperature.
    capacitance). The ac bench on the extracted filter then gave 9.49 kHz
    (tt), 8.24 kHz (slow) and 11.37 kHz (fast), 9.9 % inside the window at
    both ends.
+
+6.6 Dummy vias at the 22.50 um unit
+   When both arrays moved to the 22.50 um unit, DRC of nipaf_bq1 found eight
+   via3 pairs 0.19 um apart (via3.2) on the dummy MIMs. The dummy's via
+   centre fell on a 5 nm step, so the two vias rounded unevenly. The shared
+   helper now places that centre on the 10 nm grid, which holds for both
+   cells.
+
+6.7 Cutoff with the second biquad extracted
+   With nipaf_bq2 drawn and extracted as well, the wiring and well
+   capacitance of its array lowered the cutoff again, so the fast corner
+   kept only about 6 % of margin while slow kept more. Both arrays now use
+   a 22.50 um unit, and the ac bench on the filter with both biquads
+   extracted by Magic gives 9.655 kHz (tt), 8.098 kHz (slow) and 11.587 kHz
+   (fast), 8.0 % and 7.3 % inside the window at the two ends. The
+   slow-to-fast ratio of 1.43 leaves no centring with more than about 8 %
+   at both ends.
+
+6.8 Convergence of the extracted second biquad
+   An earlier drawing of nipaf_bq2, extracted, nearly tripled the iterations
+   of a slow THD deck (121 208 against 43 592). The present drawing was
+   checked for nets held only by capacitors or gates (none of its 78 nets
+   is) and measured with a 4 ms cut of the wake-up THD deck at slow,
+   nominal, with ``rusage all``, on the drawing of commit 72b63fc with
+   nipaf_bq1 extracted, two runs at a time. The table below gives the three
+   netlists.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - nipaf_bq2
+        - Time points
+        - Rejected
+        - Iterations
+        - Analysis time
+      * - lumped schematic of c8e7bc8
+        - 6270
+        - 566
+        - 69 184
+        - 122.3 s
+      * - schematic with one MIM per unit
+        - 7038
+        - 757
+        - 89 699
+        - 155.9 s
+      * - Magic's extraction
+        - 6391
+        - 594
+        - 72 156
+        - 218.4 s
+
+   The extraction converges like the schematic. Its extra cost lies in each
+   iteration (3.0 ms against 1.7 ms) from its 580 finger devices, which the
+   merge of section 8 removes. The earlier figures could not be reproduced
+   with this deck.
 
 7. State-space model
 --------------------
