@@ -6,8 +6,9 @@ PYTHON ?= python3
 CONFIG := signoff/nipaf.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise thd psrr wake power pd stability startup junction ripple
+DRAWN   := nipaf_bq1
 
-.PHONY: all deps tables bench model datasheet check test signoff clean crossings layout layout-png
+.PHONY: all deps tables bench model datasheet check test signoff clean crossings gds layout layout-png
 
 all: check
 
@@ -45,11 +46,30 @@ build/signoff/nipaf/report.json:
 	$(MAKE) layout
 	signoff run $(CONFIG)
 
-# first biquad, drawn from its script, and its picture
-layout: deps
+# drawn cells, from their scripts
+# A new drawing makes the netlists of the old one stale, so they are removed.
+gds: deps
 	$(PYTHON) layout/nipaf_bq1.py
+	@for cell in $(DRAWN); do \
+	  rm -f build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; \
+	done
 
-layout-png: layout
+# Every bench simulates a drawn cell from Magic's extraction of the current
+# GDS with its parallel fingers merged. Each cell's configuration names that
+# netlist in [vars] merged, which is emptied here because signoff extract
+# refuses a configuration whose own netlist does not exist yet. signoff
+# extract also refuses a layout that does not match its schematic, and then
+# no netlist is left.
+layout: gds
+	@mkdir -p build/extracted
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell -D merged= --out build/extract/$$cell || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice \
+	    build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
+# first biquad's picture
+layout-png: gds
 	$(PYTHON) scripts/layout_png.py build/gds/nipaf_bq1.gds doc/layout_bq1.png
 
 test: deps
