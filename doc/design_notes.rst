@@ -509,3 +509,60 @@ the reference whose V_FB does not rise with temperature.
    three corners take 7.2 s, 6.6 s and 6.2 s, the fault's tt run 8.7 s
    (``signoff sim signoff/nipaf.toml startup`` on commit 4b81270 beside
    other jobs).
+
+8.2 THD record from the operating point
+   The THD deck woke the filter from power-down and kept 10 periods after
+   3 ms, 13 ms in all. It now starts from the active operating point, with
+   PD low throughout, after benches/op_check.inc has found the nominal bias
+   state there (reference current 400 nA to 1200 nA, start-up kick below
+   100 mV, overcurrent release high, V_FB 150 mV to 210 mV). The tone starts
+   at t = 0 and THD is read over 0.5 ms to 2.5 ms. The measurement refuses a
+   record whose two periods differ by more than 50 uV in mean or 0.01 dB in
+   amplitude. On the netlists of c8e7bc8 (nipaf_bq1 extracted, nipaf_bq2
+   schematic) and the same 30 seeds, the short record was compared with the
+   clean-clone run of c8e7bc8, whose sign-off spec section took 2066 s beside
+   other jobs. The new runs are ``signoff sim`` on commit b74e1c3, three at a
+   time. The table below gives the result.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Largest difference
+        - Worst of 30, present
+        - Worst of 30, short
+        - Time per run, present
+        - Time per run, short
+      * - tt
+        - 0.0003 dB
+        - -43.5144 dB
+        - -43.5145 dB
+        - 59.8 s
+        - 19.7 s
+      * - slow
+        - 0.0004 dB
+        - -43.0463 dB
+        - -43.0467 dB
+        - 271.9 s
+        - 20.0 s
+      * - fast
+        - 0.0003 dB
+        - -41.2175 dB
+        - -41.2175 dB
+        - 93.0 s
+        - 16.3 s
+
+   Every sample is within 0.1 dB and each worst within 0.05 dB, and the least
+   V_SD agrees within 0.003 mV. The short record was kept.
+
+8.3 Ripple record left as it was
+   A ripple record from the operating point, with the square ripple from
+   1 us and the figure read over 11 us to 21 us, missed the comparison on one
+   sample (0.508 dB at tt, sample 11, against 0.5 dB; 0.102 dB at slow and
+   0.441 dB at fast), so the present ripple deck is kept. On that sample the
+   bias state after the wake-up equals the operating point by 0.5 ms, but the
+   figure moves by 0.3 dB with the time at which the ripple starts (66.15 dB
+   at 2 ms and 3 ms, 66.46 dB at 5 ms) and reads 67.498 dB both ways at
+   reltol=1e-4. At the default tolerance the ripple figure therefore carries
+   1.4 dB to 1.9 dB of integration error that depends on the time-step
+   history, and no record can be shown to move it by less than 0.5 dB.
