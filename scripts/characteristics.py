@@ -19,7 +19,7 @@ CONFIG = "signoff/nipaf.toml"
 RUN = "build/signoff/nipaf"
 OUTPUT = "doc/characteristics.rst"
 GENERATED = ("doc/characteristics.rst", "doc/*.png")
-EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic\s*$", re.MULTILINE)
+EXTRACTED = re.compile(r"^\* (\S+), extracted by (?:Magic|the project)\s*$", re.MULTILINE)
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (.*?): (.*)$")
 SHORT = 90
 
@@ -215,7 +215,7 @@ def short(text):
 
 
 def tag(row, run_dir, measured):
-    """model for the model bench, else extracted when Magic's netlist was simulated."""
+    """model for the model bench, else extracted when an extracted netlist was simulated."""
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model"

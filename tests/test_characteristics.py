@@ -189,3 +189,10 @@ def test_changed_input_fails(tmp_path):
     digest = hashlib.sha256(b"* deck\n").hexdigest()
     with pytest.raises(TableError, match="deck.sp changed"):
         characteristics.check_inputs({"deck.sp": digest}, tmp_path)
+
+
+def test_project_extraction_is_tagged_extracted():
+    run = CASES / "project_run"
+    assert characteristics.tag({"figure": "ac.f3db_hz"}, run, True) == "extracted"
+    assert characteristics.tag({"figure": "noise.vn_uvrms"}, run, True) == "schematic"
+    assert characteristics.tag({"figure": "model.fc_err_pct"}, run, True) == "model"

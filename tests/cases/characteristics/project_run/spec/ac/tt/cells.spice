@@ -1,0 +1,2 @@
+* The cells of bench ac
+* bq, extracted by the project
