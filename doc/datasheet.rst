@@ -743,9 +743,11 @@ to lie that much higher than the extracted figures.
 Magic extracts one MOSFET per drawn finger (328 devices in nipaf_bq1), and
 each device costs the simulator about as much as the schematic's whole
 finger group. ``make layout`` therefore extracts each drawn cell from the GDS
-just written and merges every set of parallel fingers (same nets, L and
-finger width) into one device with W summed and nf the finger count, keeping
-every capacitor. The benches simulate that netlist. It is remade on every
+just written and merges every set of parallel fingers (same nets and
+orientation, L and finger width) into one device with W summed and nf the
+finger count, keeping every capacitor. Fingers of opposite orientation stay in
+separate devices, because a set merged across both orientations stalled the
+simulator at the wake-up (design notes, section 8.4). The benches simulate that netlist. It is remade on every
 build and never committed.
 
 9. Known limits

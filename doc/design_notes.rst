@@ -566,3 +566,29 @@ the reference whose V_FB does not rise with temperature.
    reltol=1e-4. At the default tolerance the ripple figure therefore carries
    1.4 dB to 1.9 dB of integration error that depends on the time-step
    history, and no record can be shown to move it by less than 0.5 dB.
+
+8.4 Parallel fingers merged, and split by orientation
+   Magic's netlist of each biquad holds one MOSFET per drawn finger (328),
+   and each costs the simulator about as much as the schematic's whole finger
+   group. scripts/merge_fingers.py merges each set of parallel fingers into
+   one device with W summed, nf the count and the diffusion summed per net,
+   and keeps every capacitor (12 493.9 fF in nipaf_bq1 both ways). The first
+   version merged fingers of both orientations into one device (55 per
+   cell). That netlist agreed with Magic's on the nominal figures (THD within
+   0.035 dB at every corner), but about two thirds of the slow wake-ups
+   stalled when the hold of nipaf_pd released: the slow power run took 4517
+   time points, 1304 rejected and 144 252 iterations against 651 points and
+   1941 iterations for Magic's netlist, and a slow ripple run 77 s on average
+   instead of 34 s. At that moment the CMFB mirrors still sit at V_DS near
+   zero, and a merged set carried its whole charge partition on one side,
+   which flipped with the sign of V_DS. A set is now merged only within one
+   orientation (91 devices per cell), and the same slow power run takes
+   3.8 s. A 4 pF MIM on vcv of nipaf_vcm (see 8.6), 20 fF wire loads on the
+   hold and sense nets, method=gear and reltol=1e-4 had each left the stall
+   as it was.
+
+   Because the kit draws one mismatch number per device instance, a merged
+   netlist draws other dice, so it is compared by the statistics of each
+   30-sample row against Magic's netlist. The unmerged figures come from
+   ``signoff sim signoff/nipaf.toml`` on commit 2c780e0 (both biquads
+   extracted by Magic).

@@ -138,9 +138,17 @@ def read_element(statement, path):
 # ----------------------------------------------------------------------------
 
 def finger_key(device):
+    """Fingers merge only with fingers of the same orientation.
+
+    A set merged across both orientations put the whole set's charge
+    partition on one side, and at V_DS near zero (the CMFB mirrors while
+    power-down holds them at VSS) it flipped with the sign of V_DS. The wake-up
+    at slow then took 4517 time points and 144 252 iterations instead of
+    651 and 1941. One device per orientation keeps the drawing's symmetry.
+    """
     values = device["values"]
     return (device["model"], device["gate"], device["bulk"],
-            tuple(sorted((device["drain"], device["source"]))),
+            device["drain"], device["source"],
             values["l"], values["w"])
 
 

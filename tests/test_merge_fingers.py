@@ -66,19 +66,23 @@ def capacitors(lines):
 # Known answers
 # ----------------------------------------------------------------------------
 
-def test_swapped_fingers_merge_per_net(tmp_path):
+def test_fingers_merge_per_orientation(tmp_path):
     devices = transistors(merged(tmp_path, "fingers"))
-    device = devices["X0"]
+    forward, reverse = devices["X0"], devices["X1"]
 
-    assert device["nets"] == ["OUT", "IN", "mid", "VDD"]
-    assert device["w"] == pytest.approx(10.0, rel=1e-9)
-    assert device["l"] == pytest.approx(0.5, rel=1e-9)
-    assert device["nf"] == 4
-    assert device["ad"] == pytest.approx(153, rel=1e-9)
-    assert device["as"] == pytest.approx(102, rel=1e-9)
-    assert device["pd"] == pytest.approx(110, rel=1e-9)
-    assert device["ps"] == pytest.approx(48, rel=1e-9)
-    for name in ("X1", "X3", "X4"):
+    assert forward["nets"] == ["OUT", "IN", "mid", "VDD"]
+    assert forward["w"] == pytest.approx(5.0, rel=1e-9)
+    assert forward["l"] == pytest.approx(0.5, rel=1e-9)
+    assert forward["nf"] == 2
+    assert (forward["ad"], forward["as"]) == pytest.approx((17, 34), rel=1e-9)
+    assert (forward["pd"], forward["ps"]) == pytest.approx((16, 22), rel=1e-9)
+
+    assert reverse["nets"] == ["mid", "IN", "OUT", "VDD"]
+    assert reverse["w"] == pytest.approx(5.0, rel=1e-9)
+    assert reverse["nf"] == 2
+    assert (reverse["ad"], reverse["as"]) == pytest.approx((68, 136), rel=1e-9)
+    assert (reverse["pd"], reverse["ps"]) == pytest.approx((26, 94), rel=1e-9)
+    for name in ("X3", "X4"):
         assert name not in devices
 
 
@@ -98,7 +102,7 @@ def test_single_finger_unchanged(tmp_path):
     single = [line for line in source if line.startswith("X8 ")]
 
     assert single and single[0] in lines
-    assert len(transistors(lines)) == 3
+    assert len(transistors(lines)) == 4
 
 
 def test_different_devices_not_merged(tmp_path):
