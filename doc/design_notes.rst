@@ -590,5 +590,5 @@ the reference whose V_FB does not rise with temperature.
    Because the kit draws one mismatch number per device instance, a merged
    netlist draws other dice, so it is compared by the statistics of each
    30-sample row against Magic's netlist. The unmerged figures come from
-   ``signoff sim signoff/nipaf.toml`` on commit 2c780e0 (both biquads
-   extracted by Magic).
+   ``signoff sim signoff/nipaf.toml`` with both biquads extracted by Magic,
+   on commit 2c780e0 (junction, psrr) and d27b451 (thd, ripple).
