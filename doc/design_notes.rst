@@ -592,3 +592,14 @@ the reference whose V_FB does not rise with temperature.
    30-sample row against Magic's netlist. The unmerged figures come from
    ``signoff sim signoff/nipaf.toml`` with both biquads extracted by Magic,
    on commit 2c780e0 (junction, psrr) and d27b451 (thd, ripple).
+
+8.6 Sink diode node of nipaf_vcm above the supply at the hold release
+   In the slow wake-up, vcv (the drain of the VCM string's sink, behind the
+   diode xmcv) rises from 0.75 V to 1.28 V on a 0.81 V supply at about
+   235 us after PD falls, as the sink stacks turn on while xmcv is still off
+   (VCM held at VDD), and xmcv's drain junction is forward-biased by about
+   0.47 V for a few microseconds. It appears with the biquads from Magic's
+   netlist and from the merged one. A 4 pF MIM from vcv to VSS holds the node
+   at 0.77 V, but the circuit was left as it is on this revision, because the
+   node carries no row and the drawn reference will set its capacitance. The
+   case is listed in the datasheet's known limits.
