@@ -423,7 +423,10 @@ the reference whose V_FB does not rise with temperature.
    kept only about 6 % of margin while slow kept more. Both arrays now use
    a 22.50 um unit, and the ac bench on the filter with both biquads
    extracted by Magic gives 9.655 kHz (tt), 8.098 kHz (slow) and 11.587 kHz
-   (fast), 8.0 % and 7.3 % inside the window at the two ends. The
+   (fast), 8.0 % and 7.3 % inside the window at the two ends. The capacitors
+   are centred on that netlist. The merged netlist that the benches simulate
+   gives 9.657 kHz, 8.139 kHz and 11.552 kHz (clean-clone run of section
+   8.5), 8.5 % and 7.6 % inside the window. The
    slow-to-fast ratio of 1.43 leaves no centring with more than about 8 %
    at both ends.
 
@@ -591,7 +594,211 @@ the reference whose V_FB does not rise with temperature.
    netlist draws other dice, so it is compared by the statistics of each
    30-sample row against Magic's netlist. The unmerged figures come from
    ``signoff sim signoff/nipaf.toml`` with both biquads extracted by Magic,
-   on commit 2c780e0 (junction, psrr) and d27b451 (thd, ripple).
+   on commit 2c780e0 (junction, psrr) and d27b451 (thd, ripple), and the
+   merged ones from the clean-clone run of section 8.5. The table below gives
+   each row's mean and standard deviation over 30 samples (forward bias at
+   0.81 V, the other supply end agreeing alike).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row, corner
+        - Mean, Magic / merged
+        - Sigma, Magic / merged
+        - Worst, Magic / merged
+      * - thd, tt
+        - -44.189 / -44.194 dB
+        - 0.549 / 0.563 dB
+        - -42.348 / -43.118 dB
+      * - thd, slow
+        - -43.230 / -43.247 dB
+        - 0.404 / 0.431 dB
+        - -42.000 / -42.354 dB
+      * - thd, fast
+        - -42.072 / -42.046 dB
+        - 0.605 / 0.584 dB
+        - -40.001 / -40.897 dB
+      * - forward_bias, tt
+        - 185.290 / 185.565 mV
+        - 2.127 / 2.186 mV
+        - 188.803 / 189.205 mV
+      * - forward_bias, slow
+        - 182.955 / 183.366 mV
+        - 2.143 / 2.220 mV
+        - 186.894 / 187.406 mV
+      * - forward_bias, fast
+        - 189.204 / 189.280 mV
+        - 2.230 / 2.149 mV
+        - 193.050 / 193.196 mV
+      * - psrr, tt
+        - 65.747 / 65.908 dB
+        - 8.397 / 8.777 dB
+        - 53.135 / 52.510 dB
+      * - psrr, slow
+        - 58.938 / 57.788 dB
+        - 7.255 / 5.442 dB
+        - 47.024 / 46.771 dB
+      * - psrr, fast
+        - 67.774 / 67.190 dB
+        - 9.199 / 7.701 dB
+        - 56.573 / 56.102 dB
+      * - ripple, tt
+        - 42.175 / 42.144 dB
+        - 0.522 / 0.321 dB
+        - 40.719 / 41.367 dB
+      * - ripple, slow
+        - 42.924 / 42.923 dB
+        - 0.684 / 0.461 dB
+        - 40.880 / 41.720 dB
+      * - ripple, fast
+        - 41.671 / 41.667 dB
+        - 0.453 / 0.268 dB
+        - 40.406 / 40.995 dB
+
+   THD and forward bias meet the criteria (mean within 0.2 dB or 1 mV, sigma
+   within 30 %) at every corner. Two rows miss them. The PSRR mean moves by
+   -1.15 dB at slow and -0.58 dB at fast, where a 30-sample mean with a sigma
+   of 5 dB to 9 dB carries a standard error of about 1.0 dB to 1.7 dB, so
+   the 0.2 dB criterion cannot tell a change of netlist from a change of
+   dice there. The ripple sigma falls by 33 % to 41 % while its mean holds
+   within 0.04 dB. At tt nominal every figure agrees (THD within 0.008 dB,
+   PSRR within 0.04 dB, forward bias exactly). At slow and fast the cutoff
+   moves by 0.5 % and 0.3 %, PSRR by 0.18 dB and 0.05 dB, noise by 0.26 uVrms
+   and THD by 0.03 dB, because the kit scales its corner threshold shift with
+   the device's total width, which the merged device and the schematic give
+   as W with nf, and Magic's netlist as each finger's own.
+
+8.5 Cost of the sign-off
+   The table below gives each bench's runs, the time per run at tt, slow
+   and fast and the total in units of R, the analysis time of the reference
+   load (shared tools of the project's workplace, median of three runs)
+   measured beside the benches. Before is ``.ci/run`` on a clean clone of
+   c8e7bc8 (nipaf_bq1 extracted by Magic, nipaf_bq2 schematic), which ran
+   beside other jobs with a load average of 9 to 12 on 8 cores, R = 13.98 s.
+   Its spec section took 2066 s and its faults 464 s, and it stopped at the
+   lock check, which that commit no longer passed, before its ci time. After
+   is ``.ci/run`` on a clean clone of efd05a4 (both biquads extracted and
+   merged) on the quiet machine, R = 12.76 s, with a ci time of 773 s (spec
+   560 s, faults 116 s). The times are read from the run folders
+   (scripts/run_cost.py), and each run is one single-threaded ngspice job,
+   so they are CPU times only where no more jobs ran than cores, which holds
+   for the after run and not for the before run. A clean-clone run of
+   c8e7bc8 on a quiet machine took 790 R in all (NIPAF architecture, section
+   12.1).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Per run, before
+        - Total, before
+        - Per run, after
+        - Total, after
+        - Budget
+      * - thd
+        - 90
+        - 60.9 s, 273.5 s, 94.3 s
+        - 919.8 R
+        - 11.3 s, 14.3 s, 10.3 s
+        - 84.4 R
+        - 100 R, no run above 2 R
+      * - ripple
+        - 90
+        - 12.4 s, 10.6 s, 9.6 s
+        - 70.1 R
+        - 5.6 s, 52.7 s, 4.9 s
+        - 148.6 R
+        - 70 R with psrr
+      * - psrr
+        - 90
+        - 6.5 s, 7.0 s, 4.0 s
+        - 37.4 R
+        - 3.2 s, 4.4 s, 2.9 s
+        - 24.7 R
+        - 70 R with ripple
+      * - junction
+        - 180
+        - 4.4 s, 4.6 s, 3.6 s
+        - 54.0 R
+        - 1.8 s, 1.9 s, 1.8 s
+        - 26.2 R
+        - 40 R
+      * - model
+        - 3
+        - 116.8 s, 133.0 s, 123.6 s
+        - 26.7 R
+        - 91.9 s, 108.6 s, 103.7 s
+        - 23.8 R
+        - 25 R
+      * - stability
+        - 3
+        - 98.1 s, 134.6 s, 56.9 s
+        - 20.7 R
+        - 35.0 s, 46.0 s, 26.4 s
+        - 8.4 R
+        - 40 R for these
+      * - wake
+        - 3
+        - 42.8 s, 158.0 s, 39.3 s
+        - 17.2 R
+        - 12.6 s, 92.9 s, 13.0 s
+        - 9.3 R
+        - 
+      * - startup
+        - 3
+        - 98.8 s, 11.1 s, 6.0 s
+        - 8.3 R
+        - 3.3 s, 3.1 s, 2.5 s
+        - 0.7 R
+        - 
+      * - bias
+        - 3
+        - 27.3 s, 29.9 s, 21.7 s
+        - 5.6 R
+        - 25.7 s, 25.8 s, 17.4 s
+        - 5.4 R
+        - 
+      * - ac, noise, power, pd, pd_float, startup_release
+        - 14
+        - 4.0 s to 11.0 s
+        - 6.2 R
+        - 1.6 s to 4.2 s
+        - 2.7 R
+        - 
+      * - fault bias_enable_on_pd (startup)
+        - 3
+        - 460.0 s, 4.1 s, 5.1 s
+        - 33.6 R
+        - 3.1 s, 2.8 s, 2.3 s
+        - 0.6 R
+        - 25 R for both
+      * - fault bq2_single_integrator (model)
+        - 3
+        - 96.8 s, 105.7 s, 97.0 s
+        - 21.4 R
+        - 82.9 s, 101.5 s, 88.5 s
+        - 21.4 R
+        - 
+      * - Total
+        - 
+        - 
+        - 1221.3 R
+        - 
+        - 356.2 R
+        - 300 R
+
+   The benches and faults use 356 R against the budget's 300 R. Every bench
+   meets its own budget except ripple. Its slow runs take 41 s to 79 s in
+   25 of the 30 samples, against 4 s to 6 s in the other five, because the
+   time step still collapses while the bias loop settles after the hold of
+   nipaf_pd releases (section 8.4), and its record could not be shortened
+   (section 8.3). psrr and ripple together take 173 R
+   against 70 R. The slow THD run, both biquads extracted and merged, takes
+   2522 time points, none rejected, and 5042 iterations in 5.7 s of analysis
+   (0.45 R), against @BEFORE@ for the 13 ms record from a wake-up with both
+   biquads extracted by Magic (``signoff sim`` at slow, nominal, with
+   ``rusage all``, on commit efd05a4).
 
 8.6 Sink diode node of nipaf_vcm above the supply at the hold release
    In the slow wake-up, vcv (the drain of the VCM string's sink, behind the

@@ -302,3 +302,105 @@ point at the corner's process and passives).
        4.0 mV (fast) (run on commit 391cf71), against -14.1 mV, -12.1 mV
        and -16.8 mV before (the same bench on the netlists of revision
        47752fb)
+
+4. Review of the simulation cost
+--------------------------------
+
+The sign-off was brought towards CI's time with both biquads drawn and
+extracted in every bench (NIPAF architecture, revision 5, section 12.1). The
+cases below are those of the review of that revision (NIPAF design review,
+review of revision 5) that this revision covers, each with the fix built and
+the run that covers it. Figures marked CI come from ``.ci/run`` on a clean clone of commit
+efd05a4, 8 cores, with R = 12.76 s measured beside its benches by the
+reference load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 26 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R5.1
+     - The CPU budgets did not add up: with nipaf_bq2 extracted a slow THD
+       run took about 18 minutes, and the sign-off would have needed about
+       150 minutes.
+     - serious
+     - THD record from the operating point (R5.2). Each drawn biquad
+       simulated from Magic's extraction with its parallel fingers merged
+       within one orientation (design notes, section 8.4). The startup
+       ramp opens with a 10 mV step, which removes a time-step collapse at
+       tt (section 8.1). The extracted nipaf_bq2 was checked for nets held
+       only by capacitors or gates, and converges like its schematic
+       (section 6.8).
+     - cost table of a clean-clone run (design notes, section 8.5); slow
+       THD run with ``rusage all`` (section 6.8)
+     - CI: ci time 773 s (spec 560 s, faults 116 s), against 2066 s
+       and 464 s for the spec and faults of c8e7bc8; 356 R against 300 R,
+       every bench within its budget except psrr with ripple (173 R against
+       70 R, design notes, section 8.5); the slow THD run takes 2522 time
+       points, none rejected, and 5042 iterations
+   * - R5.2
+     - A short THD record could be read before the bias had settled.
+     - serious
+     - The record starts at the operating point after benches/op_check.inc
+       has found the nominal bias state there, keeps 0.5 ms of settling
+       after the tone starts, and the measurement refuses a record whose two
+       periods differ by more than 50 uV in mean or 0.01 dB in amplitude.
+     - comparison with the 13 ms record over 30 samples at three corners
+       (design notes, section 8.2); drift tests in tests/test_measure.py
+     - every one of 90 samples within 0.0004 dB, each corner's worst within
+       0.0004 dB; planted drifts of 55 uV and 0.011 dB refused, 45 uV and
+       0.009 dB passed. The ripple record from the operating point missed
+       its comparison on one sample (0.508 dB against 0.5 dB) and was not
+       adopted (section 8.3).
+   * - R5.7
+     - A merged netlist draws other mismatch dice, so it cannot be compared
+       sample by sample.
+     - serious
+     - Nominal figures compared at every corner, and the statistics of each
+       30-sample row against Magic's netlist.
+     - nominal benches at three corners both ways; 30-sample rows both
+       ways (design notes, section 8.4)
+     - THD and forward bias within the criteria at every corner;
+       the PSRR mean moves by up to -1.15 dB (slow) and the ripple sigma
+       falls by 33 % to 41 %, so those two rows miss the criteria (design
+       notes, section 8.4); nominal THD within 0.035 dB
+   * - R5.8
+     - THD at 70 C with the passives high adds 90 runs to the budget.
+     - serious
+     - R is the median of three runs of the reference load, and every
+       budget is a ceiling. The rows at 70 C are not added on this revision.
+     - cost table of a clean-clone run
+     - CI: 90 THD runs take 84.4 R, the longest 18.4 s (1.4 R); the
+       rows at 70 C are not built on this revision
+   * - R5.9
+     - An operating-point check with a band around one nominal current
+       refuses valid states.
+     - moderate
+     - Fixed bounds of 400 nA to 1200 nA on the reference current, the
+       start-up kick below 100 mV, the overcurrent release high and V_FB
+       within 150 mV to 210 mV.
+     - THD bench on stand-in cells in tests/test_block_benches.py (529 nA
+       and 833 nA pass, each bad state refused)
+     - passes; over the 30 samples of each CI corner the reference current
+       lay between 528.6 nA (slow) and 778.7 nA (fast) on the netlists of
+       c8e7bc8
+   * - R5.10
+     - A stale reduced netlist could pass, a fault that edits only a drawn
+       cell's schematic moves nothing, and block benches could read the
+       drawn reference's budgets on schematics.
+     - moderate
+     - ``make layout`` removes the old netlists, extracts the current GDS
+       and merges it on every build, and the planted faults rebuild with
+       it. The bq2_single_integrator patch edits the layout table as well
+       as the schematic. The reference is not drawn yet, so no block bench
+       reads it.
+     - faults in CI
+     - CI: bias_enable_on_pd caught by the startup row, and
+       bq2_single_integrator by model_cutoff (40.7 % at slow);
+       well_gap caught by DRC of nipaf_bq2 (nwell.2a) and swapped_mim_plate
+       by LVS of nipaf_bq1

@@ -25,35 +25,37 @@ nipaf_vcm  ── VCM = VDDA − V_FB (PNP complementary current) ── CMFB re
 
 ## Results
 
-The table gives every row of the run `signoff run signoff/nipaf.toml` on
-commit 391cf71, whose last line read SIGNOFF PASS (doc/characteristics.rst,
-generated from that run). The first biquad, nipaf_bq1, is simulated from
-Magic's extraction of its drawn layout in every bench; the other blocks are
-schematic. So the rows of the whole filter are tagged extracted in
-doc/characteristics.rst. The two own rows (V_FB slope, W1 less VCM) come
+The table gives every row of the sign-off run inside `.ci/run` on a clean
+clone of commit efd05a4, whose last lines read SIGNOFF PASS for nipaf,
+nipaf_bq1 and nipaf_bq2 (doc/characteristics.rst, generated from that run).
+Both biquads are simulated in every bench from Magic's extraction of their
+drawn layout, with parallel fingers merged by `make layout`; the other
+blocks are schematic. So the rows of the whole filter are tagged extracted
+in doc/characteristics.rst. The two own rows (V_FB slope, W1 less VCM) come
 from the bias bench, which holds only the schematic nipaf_bias and
 nipaf_vcm. Model cutoff and dynamic range come from the state-space model,
-read against the transistor filter. `.ci/run` on a clean clone of main
-repeated this run and read SIGNOFF PASS for nipaf and nipaf_bq1 in 4713 s.
+read against the transistor filter. That `.ci/run` printed a ci time of
+773 s on 8 cores, where the reference load gave R = 12.76 s, and its benches
+and faults used 356 R of CPU time (design notes, section 8.5).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 12.05 kHz (10.02 kHz at tt) | fast | met |
-| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.21 dB at tt, 0.61 dB | fast | met |
-| PSRR at 1 kHz, 30 samples | 40 dB min | 50.3 dB | slow, sample 26 | met |
-| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -41.22 dB (-43.51 dB at tt, -43.05 dB at slow); no run within 1 dB of the limit | fast, sample 25 | met |
-| Noise, 100 Hz to 10 kHz | 120 uVrms max | 72.9 uVrms | tt | met |
-| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.008 dB, 1.49 mV | slow | met |
+| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.14 kHz (9.66 kHz at tt, 11.55 kHz at fast) | slow | met |
+| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.20 dB at tt, 0.52 dB | fast | met |
+| PSRR at 1 kHz, 30 samples | 40 dB min | 46.8 dB | slow, sample 21 | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.90 dB (-43.12 dB at tt, -42.35 dB at slow); 1 of 90 runs within 1 dB of the limit | fast, sample 25 | met |
+| Noise, 100 Hz to 10 kHz | 120 uVrms max | 73.5 uVrms | tt | met |
+| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.011 dB, 2.83 mV | slow | met |
 | Active power at 0.9 V | 40 uW max | 24.0 uW | tt | met |
-| Power-down current | 100 nA max | 89.7 nA | fast | met |
-| Least phase margin | 45 deg min | 52.3 deg (bias loop) | fast | met |
+| Power-down current | 100 nA max | 89.3 nA | fast | met |
+| Least phase margin | 45 deg min | 52.1 deg (bias loop) | fast | met |
 | Start-up current | 50 nA min | 552 nA | slow | met |
-| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 194.2 mV; none of 180 runs within 4 mV of the limit | fast, 0.81 V, sample 8 | met |
-| Model cutoff against the transistor filter | 3 % max | 0.16 % | fast | met |
+| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 193.2 mV; none of 180 runs within 4 mV of the limit | fast, 0.81 V, sample 8 | met |
+| Model cutoff against the transistor filter | 3 % max | 1.29 % | fast | met |
 | V_FB at 0 C less at 70 C (own row) | 0 mV to 15 mV | 4.0 mV (5.1 mV at tt, 5.3 mV at slow) | fast | met |
 | W1 less VCM at 0 C and 70 C (own row) | 2 mV max | 0.31 mV | slow | met |
-| Ripple rejection (stretch), 30 samples | 30 dB min | 53.2 dB | slow, sample 15 | met |
-| Dynamic range (stretch) | 58 dB min | 61.5 dB | fast | met |
+| Ripple rejection (stretch), 30 samples | 30 dB min | 41.0 dB | fast, sample 16 | met |
+| Dynamic range (stretch) | 58 dB min | 61.4 dB | fast | met |
 
 The datasheet (doc/datasheet.rst) has the pins and interface requirements,
 the electrical characteristics of every row with its typical and worst
