@@ -164,25 +164,19 @@ supply, temperature and sample, and the place where it occurs follows it. A
 row is open when it is missed or not yet measured and stands on the
 sign-off's list of open items. Stretch rows are printed and gate nothing. The
 tag says where the figure comes from: extracted for a run whose netlist holds
-Magic's extraction of nipaf_bq1 (read from each run's netlist), model for the
-state-space model's bench.
+the extraction of the drawn biquads (read from each run's netlist), model for
+the state-space model's bench. Both biquads are simulated from Magic's
+extraction with their parallel fingers merged (section 8.2).
 
 .. include:: characteristics.rst
 
-The table above is the record of revision 47752fb and was not regenerated
-on this revision, because the sign-off run of this revision had not ended
-when this text was written. The figures of this revision that its run had
-printed by then are these (``.ci/run`` on a clean clone of commit 382b32f,
-whose netlists are those of this revision). The cutoff is 10.10 kHz at tt,
-8.69 kHz at slow and 11.97 kHz at fast, with response errors of 0.29 dB,
-0.25 dB and 0.74 dB. The worst PSRR of 30 samples is 58.4 dB (tt), 49.7 dB
-(slow) and 58.9 dB (fast). The worst THD of 30 samples is -42.07 dB at tt,
-and -42.08 dB over the first 16 samples at slow. Outside that run, 30
-samples per corner of the junction bench at 70 C and both supply ends gave
-196.9 mV worst (``signoff sim signoff/nipaf.toml junction --samples 30 --at
-temp=70 --at vdd=0.81,0.99``), and an earlier, interrupted sign-off run on
-the same netlists gave -40.26 dB as the worst of the first 12 THD samples at
-fast.
+The table above was generated from the sign-off run inside ``.ci/run`` on a
+clean clone of commit efd05a4, which read SIGNOFF PASS. Against the run of
+391cf71, on which only nipaf_bq1 was extracted, THD lost about 0.4 dB in the
+mean at every corner (-40.90 dB worst at fast, sample 25, against -41.22 dB)
+and ripple rejection about 11 dB (41.0 dB worst against 53.2 dB), while the
+cutoff moved inside the window (8.14 kHz to 11.55 kHz against 8.44 kHz to
+12.05 kHz).
 
 3.1 Reference
 ~~~~~~~~~~~~~
@@ -761,28 +755,35 @@ The items below are open or carry a small margin on this revision.
    * - Item
      - Status
    * - Well forward bias at 70 C with mismatch
-     - Met with 3.1 mV of margin: 196.9 mV worst of 180 runs at fast,
-       0.81 V, 70 C, against 200 mV (1 of 180 runs within 4 mV of the
-       limit). V_FB is centred at 180 mV to 186 mV at 70 C over the
-       corners, and its sigma is 2.0 mV at fast (section 3.1).
+     - Met with 6.8 mV of margin: 193.2 mV worst of 180 runs at fast,
+       0.81 V, 70 C, sample 8, against 200 mV (none of 180 runs within 4 mV
+       of the limit).
    * - THD at fast
-     - -40.26 dB worst of the first 12 samples at fast against -40 dB, in
-       an interrupted run; the full 30 samples were not recorded here. V_FB
-       at 70 C is about 9 mV lower than before, which costs distortion at
-       the hot corner, while the slow corner gained (-42.08 dB worst of 16
-       samples, against -40.00 dB before). The -41 dB aim is missed at fast.
-       The biquads' differential offsets (sigma 5.9 mV, design notes,
-       section 5.1) are the next lever.
-   * - Cutoff at fast
-     - 11.97 kHz, 4.2 % inside the window. The loop's string now carries a
-       quarter of the loop current through 88 units, and gmb rose by 3 % to
-       5 % against the capacitors centred before (design notes, section
-       6.5). The capacitors were not re-centred on this revision.
+     - -40.90 dB worst of 30 samples at fast (sample 25), against -40 dB,
+       the only run of 90 within 1 dB of the limit. The next two samples at
+       fast lie at -41.05 dB and -41.20 dB. Each new drawing draws new mismatch
+       dice, so this margin can move by about 1 dB with the next drawn cell.
+   * - THD at 70 C with the passives high
+     - Not run on this revision. On c8e7bc8 it missed -40 dB on every
+       process at 0.81 V (NIPAF architecture, section 12.6).
+   * - Ripple rejection with both biquads extracted
+     - 41.0 dB worst, against 53.2 dB with only nipaf_bq1 extracted. The
+       cause was not analysed. The row is a stretch row, and 30 dB is met.
+   * - Cost of the sign-off
+     - 356 R of CPU time against the 300 R that NIPAF architecture, section
+       12.1, sets, because most slow ripple runs still stall in the wake-up
+       (design notes, section 8.5). The clean-clone run took 773 s on
+       8 cores.
+   * - VCM sink node at the hold release
+     - At slow, vcv in nipaf_vcm rises to 1.28 V for a few microseconds
+       after the hold releases, forward-biasing a junction by about 0.47 V
+       (design notes, section 8.6).
    * - Cutoff and response at the passive crossings
      - The cutoff misses at ss, 0 C with low passives (13.88 kHz), at ff,
        0 C with low passives (13.08 kHz) and at ff, 70 C with high passives
-       (7.42 kHz), as section 4 explains. These stand on the sign-off's list
-       of open items.
+       (7.42 kHz), as section 4 explains, in the record of 454d88b, on
+       which nipaf_bq2 was schematic. These stand on the sign-off's list of
+       open items. The crossings were not recorded again on this revision.
    * - Cutoff in silicon
      - The capacitors are centred on the extracted netlist. Magic adds
        coupling from the met4 top-plate buses to the met3 bottom plates on
