@@ -727,9 +727,9 @@ slots fall in its top row, which puts its centroid 7.6 um below the centre.
 The schematics of both cells follow the drawing device for device. Each MIM
 unit, resistor segment and finger group is an instance of its own. The
 capacitors are centred on the netlist with both biquads extracted by Magic,
-whose MIM model counts most of the met4-over-met3 coupling inside each unit
-a second time (about 4 % on the unit), so the cutoff of silicon is expected
-to lie that much higher than the extracted figures.
+which counts part of the met4-over-met3 coupling a second time, so the cutoff
+of silicon is expected to lie somewhat above the extracted figures (section
+9).
 
 8.2 Reduced extraction
 ~~~~~~~~~~~~~~~~~~~~~~
