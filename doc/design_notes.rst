@@ -668,6 +668,18 @@ the reference whose V_FB does not rise with temperature.
    the device's total width, which the merged device and the schematic give
    as W with nf, and Magic's netlist as each finger's own.
 
+   At the six crossings of doc/crossings.rst (nominal, ac, junction,
+   stability and THD benches, ``signoff sim crossings/nipaf_crossings.toml``
+   on commit 6cd74d4 and the same with Magic's netlist), the merged netlist
+   gives the cutoff within 0.44 %, the response error within 0.04 dB, the
+   forward bias within 0.015 mV and the least phase margin within 0.09
+   degrees of Magic's. THD agrees within 0.03 dB at five crossings and moves
+   by 0.195 dB at ss, 0.81 V, 0 C with the passives low (-45.21 dB against
+   -45.02 dB), over the 0.1 dB of the criterion, where the THD is 5 dB inside
+   its limit. At ff, 0.99 V, 70 C with the passives high the nominal THD is
+   -39.60 dB (Magic's) and -39.58 dB (merged), over the -40 dB limit, as
+   NIPAF architecture, section 12.6 found on c8e7bc8.
+
 8.5 Cost of the sign-off
    The table below gives each bench's runs, the time per run at tt, slow
    and fast and the total in units of R, the analysis time of the reference
