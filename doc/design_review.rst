@@ -368,7 +368,8 @@ reference load.
      - THD and forward bias within the criteria at every corner;
        the PSRR mean moves by up to -1.15 dB (slow) and the ripple sigma
        falls by 33 % to 41 %, so those two rows miss the criteria (design
-       notes, section 8.4); nominal THD within 0.035 dB
+       notes, section 8.4); nominal THD within 0.035 dB at the corners and
+       five crossings, 0.195 dB at ss, 0 C with the passives low
    * - R5.8
      - THD at 70 C with the passives high adds 90 runs to the budget.
      - serious
