@@ -808,8 +808,9 @@ the reference whose V_FB does not rise with temperature.
    (section 8.3). psrr and ripple together take 173 R
    against 70 R. The slow THD run, both biquads extracted and merged, takes
    2522 time points, none rejected, and 5042 iterations in 5.7 s of analysis
-   (0.45 R), against @BEFORE@ for the 13 ms record from a wake-up with both
-   biquads extracted by Magic (``signoff sim`` at slow, nominal, with
+   (0.45 R), against 15 391 time points, 594 rejected, and 89 797
+   iterations in 226.7 s (17.8 R) for the 13 ms record from a wake-up with
+   both biquads extracted by Magic (``signoff sim`` at slow, nominal, with
    ``rusage all``, on commit efd05a4).
 
 8.6 Sink diode node of nipaf_vcm above the supply at the hold release
