@@ -823,3 +823,12 @@ the reference whose V_FB does not rise with temperature.
    at 0.77 V, but the circuit was left as it is on this revision, because the
    node carries no row and the drawn reference will set its capacitance. The
    case is listed in the datasheet's known limits.
+
+8.7 Extraction of a cell that names its own netlist
+   signoff extract refused a configuration whose extracted netlist did not
+   exist yet, which is always the case on a fresh build. Each drawn cell's
+   configuration therefore names its merged netlist through a [vars] entry,
+   and ``make layout`` extracts with that entry emptied. The extraction also
+   refuses a layout that does not match its schematic, so the planted
+   swapped-plate fault, which must reach the LVS check, builds with
+   ``make gds`` (drawing only) instead of ``make layout``.
