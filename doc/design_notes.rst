@@ -773,7 +773,7 @@ the reference whose V_FB does not rise with temperature.
         - 
       * - ac, noise, power, pd, pd_float, startup_release
         - 14
-        - 4.0 s to 11.0 s
+        - 3.9 s to 11.0 s
         - 6.2 R
         - 1.6 s to 4.2 s
         - 2.7 R
