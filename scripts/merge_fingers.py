@@ -156,24 +156,9 @@ def merged_line(fingers):
     first = fingers[0]
     drain, source = first["drain"], first["source"]
 
-    # Areas and perimeters are summed per net, because a finger may have its
-    # drain and source the other way round from the first.
-    if drain == source:
-        area = {"d": sum(f["values"]["ad"] for f in fingers),
-                "s": sum(f["values"]["as"] for f in fingers)}
-        perimeter = {"d": sum(f["values"]["pd"] for f in fingers),
-                     "s": sum(f["values"]["ps"] for f in fingers)}
-    else:
-        net_area = {drain: 0.0, source: 0.0}
-        net_perimeter = {drain: 0.0, source: 0.0}
-        for finger in fingers:
-            values = finger["values"]
-            net_area[finger["drain"]] += values["ad"]
-            net_area[finger["source"]] += values["as"]
-            net_perimeter[finger["drain"]] += values["pd"]
-            net_perimeter[finger["source"]] += values["ps"]
-        area = {"d": net_area[drain], "s": net_area[source]}
-        perimeter = {"d": net_perimeter[drain], "s": net_perimeter[source]}
+    # every finger of a set has the same drain and source (finger_key)
+    area = {side: sum(f["values"]["a" + side] for f in fingers) for side in "ds"}
+    perimeter = {side: sum(f["values"]["p" + side] for f in fingers) for side in "ds"}
 
     width = sum(f["values"]["w"] for f in fingers)
     return (f"{first['name']} {drain} {first['gate']} {source} {first['bulk']} {first['model']}"
