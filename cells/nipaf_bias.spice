@@ -177,11 +177,17 @@ xmrl  rel   VSS   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.21 as=0.21 
 * The pull-up runs from PDB, so the branch is dead in power-down. kick pulls
 * VBPO down and frees the cascode gate, which floats up to W1 with the loop
 * off and blocks the replicas. One VNB unit outweighs the pull-up once the
-* loop carries a fraction of its current. Each pull-down of VBPO is two
-* L 20 devices in series (L 40), which keeps the kick weak: at L 8 the
-* current overshot 4 times at wake-up and the wells saw up to 0.57 V of
-* forward bias. Two of them in parallel carry the larger comparator's node
-* down as fast as one did before.
+* loop carries a fraction of its current, the largest fraction (0.8) at ff,
+* 0.99 V with the passives high. Each pull-down of VBPO is two L 20 devices
+* in series (L 40), which keeps the kick weak: at L 8 the current overshot
+* 4 times at wake-up and the wells saw up to 0.57 V of forward bias. Two of
+* them in parallel carry the larger comparator's node down as fast as one
+* did before.
+* The cascode-gate pull-down xms4 is three L 20 devices in series (L 60).
+* Its current runs through R_B and lowers the loop current. As one L 20
+* device it held the loop in a low-current state with the kick on, and at
+* ff, 0.99 V with the passives high the filter never woke (design notes
+* 2.15).
 xms2a kick  VSS   ks   PDB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xms2b ks    VSS   PDB  PDB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xms3  kick  VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=17 ps=17
@@ -189,7 +195,9 @@ xms1a VBPO  kick  km   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0
 xms1b km    kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xms1c VBPO  kick  kn   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xms1d kn    kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xms4  vc    kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xms4a vc    kick  k4a  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xms4b k4a   kick  k4b  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xms4c k4b   kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * ----------------------------------------------------------------------------
 * Gate line of the units

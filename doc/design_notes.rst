@@ -9,8 +9,9 @@ Each note records a failure that a simulation showed while the filter was
 built, its cause and the fix that is now in the cells. Figures are schematic
 figures from ngspice runs at the typical corner unless stated. Notes 1 to 4
 come from the first cut, notes 5 and 6 from the mismatch work and the layout
-of nipaf_bq1, note 7 from the state-space model, and notes 2.7 to 2.13 from
-the reference whose V_FB does not rise with temperature.
+of nipaf_bq1, note 7 from the state-space model, notes 2.7 to 2.13 from
+the reference whose V_FB does not rise with temperature, and note 2.15 from
+the wake-up at ff with the passives high.
 
 1. Filter core
 --------------
@@ -148,9 +149,9 @@ the reference whose V_FB does not rise with temperature.
    0 C landed with the kick on, W1 pulled 360 mV below VDDA and the loop at a
    third of its current. A kick from a stack of two devices then left a
    floating node in power-down that slowed the bias bench's transient about
-   seven times. The string runs at a quarter of the loop current, the
-   cascode gate stays on the string's diode, and the kick is the single
-   device it was.
+   seven times. The string runs at a quarter of the loop current and the
+   cascode gate stays on the string's diode. The kick went back to a single
+   device, which section 2.15 weakens again.
 
 2.10 Cascode gate from the clamped VCM
    Taking the cascode gate from the VCM string (to spare the bias string the
@@ -178,14 +179,18 @@ the reference whose V_FB does not rise with temperature.
    settling at a different current. The copy now uses the header of
    nipaf_pd.
 
-2.13 Operating point in the second state at a crossing
+2.13 Operating point off the working state at a crossing
    The bias bench first took V_FB at each temperature from an operating
-   point. At ff, 0.99 V, 0 C with high passives the solver landed in the
-   loop's second state (design notes, section 2.3): W1 339 mV below VCM.
-   The filter at that crossing and every ramp from 0 V settled in the
-   working state. The bench now takes each point at the end of a 2 ms
-   supply ramp, which gives the same figures at the CI corners to the
-   printed digit and the working state at the crossing.
+   point. At ff, 0.99 V, 0 C with high passives the solver landed with W1
+   339 mV below VCM. That was read as the loop's second state (section
+   2.3), but it was the state of section 2.15 with the start-up kick on,
+   which also held the whole filter after a power-up with PD high. The
+   bench takes each point at the end of a 2 ms supply ramp, which gives the
+   same figures at the CI corners to the printed digit. With the start-up
+   of section 2.15 the filter wakes at ff, 0.99 V with the passives high
+   at 0 C, 27 C, 50 C and 70 C, both after a power-up with PD high and
+   from power-down, and the operating point of the whole filter there is
+   the working state (501.9 nA in the reference branch at 0 C).
 
 2.14 Loop capacitor against the stacks' poles and the slow wake-up
    The stacks of note 5.6 put four times the gate and well capacitance on
@@ -205,6 +210,77 @@ the reference whose V_FB does not rise with temperature.
    degrees more than 100 kOhm, and 1.5 mV instead of 2.3 mV at slow); the
    bias loop's margin in the stability bench at fast is about 52 degrees,
    and the slow wake-up has only a few picofarads of capacitor in hand.
+
+2.15 Start-up kick held the loop at ff with the passives high
+   At ff, 0.99 V with res_high_po and MIM high the filter never woke at
+   0 C, 27 C and 50 C, after a power-up with PD high or from power-down,
+   nor at 0 C after a 10 us ramp with PD low. At 70 C the clamps released
+   423 us after PD fell and the wake bench read 177.9 mV of common-mode
+   error in the window (powerup and wake benches of nipaf_ff_passives_high
+   on the cells of a132395). The operating point at 0 C had the kick at 0.80 V, the cascode
+   gate at 0.19 V, W1 at 0.53 V (V_FB 0.46 V), HOLD at 0.80 V and REL at 0 V.
+   The kick's cascode-gate pull-down xms4 draws its current from W1 through
+   R_B, so the loop balanced at a fraction of its current. There one VNB unit
+   (xms3) carried less than the kick's pull-up, and one VNB unit (xhn) less
+   than the pull-up of HOLD, so neither the kick nor the clamps released. The
+   pull-ups are strong-inversion devices against a weak-inversion loop. In
+   operation they carry 0.73 to 0.80 of one VNB unit's current at ff, 0.99 V
+   with the passives high, against 0.08 at slow and 0.29 at tt.
+
+   Five changes were tried in scratch copies of the cells with the wake and
+   powerup benches (``signoff sim``, nominal). The table below gives the
+   common-mode error in the window and the time per run of eight slow ripple
+   samples, run seven or eight at a time on 8 cores. The stronger pull-up
+   column is the wake bench with both pull-ups 1.5 times wider, a stand-in
+   for the margin of the release.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Wake, ff, high passives, 0 C, 27 C, 70 C
+        - Wake and power-up at slow
+        - Slow ripple run, mean of 8
+        - Stronger pull-up
+      * - xms3 and xhn of four VNB units
+        - 12.9 mV, 12.5 mV, 4.8 mV
+        - 193.7 mV, 105.5 mV (59.6 mV wake at tt)
+        - not run
+        - not run
+      * - xms4 of four L 20 in series
+        - 1.6 mV, 1.4 mV, 1.2 mV
+        - 1.6 mV, 2.7 mV
+        - 94 s
+        - woke (at twice the width, held at 27 C)
+      * - the same with xms3 and xhn of two units
+        - 1.6 mV, 1.4 mV, 1.2 mV
+        - 12.4 mV, 47.3 mV
+        - not run
+        - not run
+      * - xms4 of two L 20 in series
+        - 1.6 mV, 1.4 mV, 1.2 mV
+        - 1.8 mV, 2.6 mV
+        - 36.5 s
+        - held at 27 C (94.5 mV)
+      * - xms4 of three L 20 in series (kept)
+        - 1.6 mV, 1.4 mV, 1.2 mV
+        - 1.8 mV, 2.7 mV
+        - 35.4 s
+        - woke, 1.6 mV and 1.5 mV at 0 C and 27 C
+
+   A stronger release (more VNB units) lets the kick go before the loop is
+   up at slow, where the wake-up has the least time in hand. A weaker
+   cascode pull-down removes the state itself, because less of the kick's
+   current passes through R_B, and it still opens the cascodes at slow
+   (0.28 V on the cascode gate during the kick, against 0.14 V before).
+   Four devices in series stalled the time step longer in the slow
+   wake-ups, so xms4 is three. The clamps now release 99 us (tt), 282 us
+   (slow), 35 us (fast) and 66 us to 81 us (ff, 0.99 V, high passives)
+   after PD falls. A 20 fF wire estimate on the overcurrent flag rel was
+   tried with four devices in series and left out. The overcurrent release
+   fires during the slow wake-up, and with the estimate rel recovered in
+   30 us instead of 10 us, which left 43.6 mV of common-mode error after a
+   power-up at slow.
 
 3. Distortion
 -------------

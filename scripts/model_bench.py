@@ -35,7 +35,7 @@ NETS = {
     "A2P": "xdut.xcore.A2P", "A2N": "xdut.xcore.A2N",
     "B2P": "OUTP", "B2N": "OUTN",
 }
-FILTER_FILES = ["cells/nipaf_core.spice", "cells/nipaf.spice", "benches/drive.inc"]
+FILTER_FILES = ["cells/nipaf_core.spice", "cells/nipaf.spice", "benches/stage.inc"]
 
 
 class BenchError(Exception):
@@ -205,10 +205,10 @@ def capacitances(runner):
 
 def drive_bandwidth():
     """The driving stage's common-mode loop bandwidth, from the benches' fixture."""
-    text = (ROOT / "benches" / "drive.inc").read_text()
+    text = (ROOT / "benches" / "stage.inc").read_text()
     match = re.search(r"^\.param\b.*\bdrv_bw=(\S+)", text, re.MULTILINE)
     if not match:
-        raise BenchError("benches/drive.inc: no drv_bw")
+        raise BenchError("benches/stage.inc: no drv_bw")
     return spice_number(match.group(1))
 
 

@@ -41,6 +41,7 @@ def measure_wake():
     return {
         "amp_err_db": abs(20 * math.log10(amplitude / final)),
         "cm_err_mv":  1e3 * float(np.max(np.abs(early - settled))),
+        "tone_mv":    1e3 * final,
     }
 
 

@@ -708,6 +708,7 @@ def test_post_wake(tmp_path, early_gain_db):
     assert result.returncode == 0, result.stderr
     assert figures["amp_err_db"] == pytest.approx(0.3, abs=0.005)
     assert figures["cm_err_mv"] == pytest.approx(6.5, abs=0.01)
+    assert figures["tone_mv"] == pytest.approx(100, abs=0.1)
 
 
 def test_post_wake_worst_step_last(tmp_path):

@@ -87,6 +87,15 @@ and the limits it reads are unchanged copies of the locked files
 SIGNOFF OPEN means that everything that failed stands in signoff/pending with
 its reason.
 
+| Configuration | What it holds |
+|---|---|
+| signoff/nipaf.toml | every row of the specification at tt, slow and fast, the project's own rows and two planted faults |
+| signoff/nipaf_ff_passives_high.toml | the wake-up rows at ff, 0.99 V with the passives high at 0 C, 27 C, 50 C and 70 C, from power-down and after a power-up with PD high, and one planted fault |
+| signoff/nipaf_bq1.toml, signoff/nipaf_bq2.toml | DRC, LVS and extraction of each drawn biquad, its section row and its planted fault |
+
+The blocks' netlists, which these configurations share, are listed in
+signoff/parts/nipaf_netlists.toml.
+
 ## Commands
 
 Two commands do all the set-up on a fresh machine (they install the Python
