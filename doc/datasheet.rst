@@ -171,12 +171,15 @@ extraction with their parallel fingers merged (section 8.2).
 .. include:: characteristics.rst
 
 The table above was generated from the sign-off run inside ``.ci/run`` on a
-clean clone of commit efd05a4, which read SIGNOFF PASS. Against the run of
-391cf71, on which only nipaf_bq1 was extracted, THD lost about 0.4 dB in the
-mean at every corner (-40.90 dB worst at fast, sample 25, against -41.22 dB)
-and ripple rejection about 11 dB (41.0 dB worst against 53.2 dB), while the
-cutoff moved inside the window (8.14 kHz to 11.55 kHz against 8.44 kHz to
-12.05 kHz).
+clean clone of commit 24f5f29, which read SIGNOFF PASS. That revision adds
+two devices to the start-up of nipaf_bias (section 7). The kit draws one
+mismatch number per device in netlist order, so every sample after them
+draws other dice (NIPAF architecture, section 12.1). Against the run of
+efd05a4 the worst THD moved from -40.90 dB to -40.68 dB (fast, sample 25),
+the worst PSRR from 46.8 dB to 48.3 dB and the worst forward bias from
+193.2 mV to 192.8 mV. The wake-up at slow improved from 2.83 mV to
+1.76 mV, and the other nominal figures moved by 0.013 mV (W1 less VCM at
+slow) or less.
 
 3.1 Reference
 ~~~~~~~~~~~~~
@@ -592,16 +595,53 @@ has no DC path to VSS. The PNP's base node rises to VDDA and the reference
 draws nothing. The power-down current of this revision was not recorded
 here (section 3 gives revision 47752fb's).
 
-When PD falls, the bias loop starts first. The node clamps, the output
-clamps and the VCM pull-up are released only when the unit gate line VBP
-has come within about 40 mV of its working level, so that VBP's fall does
-not pull the wells into forward bias. The well diode of the reference hangs
-on the loop node VBL, so the complementary current is up before the
-release. At the slow corner the clamps release about 340 us after PD falls,
-and the wake bench gave 0.001 dB of amplitude error and 1.4 mV of
-common-mode error in the window (``signoff sim signoff/nipaf.toml wake
---corner slow`` on the netlists of this revision before the comments and
-junction areas of nipaf_vcm were tidied). Figure 4 shows the wake-up at the three corners.
+When PD falls, the bias loop starts first. The start-up kick pulls the
+loop node down and opens the replicas' cascodes, and it lets go once one
+VNB unit outweighs its pull-up. The node clamps, the output clamps and the
+VCM pull-up are released only when the unit gate line VBP has come within
+about 40 mV of its working level, so that VBP's fall does not pull the
+wells into forward bias. The well diode of the reference hangs on the loop
+node VBL, so the complementary current is up before the release. The
+clamps release 99 us (tt), 282 us (slow) and 35 us (fast) after PD falls,
+and 66 us to 81 us at ff, 0.99 V with the passives high (wake bench,
+``signoff sim`` on the netlists of 24f5f29). Figure 4 shows the wake-up at
+the three corners.
+
+The filter wakes within the wake-up rows at the three corners and at ff,
+0.99 V with the passives high from 0 C to 70 C, both from power-down and
+after a power-up in which the supply ramps from 0 V over 1 ms with PD high
+and PD falls at its end. At ff, 0.99 V the kick's pull-up is strongest
+against the loop current, and there the kick once held the loop in a
+low-current state (design notes, section 2.15). The table below gives the
+worst figures of the CI run of 24f5f29 (configurations nipaf and
+nipaf_ff_passives_high, both biquads extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Amplitude error
+     - Common-mode error
+     - Settled tone
+   * - From power-down, tt, slow and fast
+     - 0.0001 dB (tt)
+     - 1.76 mV (slow)
+     - not a row
+   * - From power-down, ff, 0.99 V, passives high, 0 C to 70 C
+     - 0.0001 dB (0 C)
+     - 1.57 mV (0 C)
+     - 97.9 mV (70 C)
+   * - After a power-up with PD high, the same corners
+     - 0.0001 dB (0 C)
+     - 1.57 mV (0 C)
+     - 97.9 mV (70 C)
+
+The limits are 0.5 dB and 10 mV in the window from 0.4 ms to 1.4 ms after
+PD falls, and 89 mV of settled tone for 100 mV peak at the input. The other
+crossings of process, supply, temperature and passives were not run with
+the wake or power-up bench on this revision, except ss, 0.81 V, 70 C with
+the passives high, where the wake bench gave 1.2 mV of common-mode error
+(``signoff sim``, nominal, on the netlists of 24f5f29).
 
 .. figure:: wakeup.png
 
@@ -755,14 +795,15 @@ The items below are open or carry a small margin on this revision.
    * - Item
      - Status
    * - Well forward bias at 70 C with mismatch
-     - Met with 6.8 mV of margin: 193.2 mV worst of 180 runs at fast,
-       0.81 V, 70 C, sample 8, against 200 mV (none of 180 runs within 4 mV
-       of the limit).
+     - Met with 7.2 mV of margin: 192.8 mV worst of 180 runs at fast,
+       0.81 V, 70 C, sample 24, against 200 mV (none of 180 runs within
+       7 mV of the limit).
    * - THD at fast
-     - -40.90 dB worst of 30 samples at fast (sample 25), against -40 dB,
+     - -40.68 dB worst of 30 samples at fast (sample 25), against -40 dB,
        the only run of 90 within 1 dB of the limit. The next two samples at
-       fast lie at -41.05 dB and -41.20 dB. Each new drawing draws new mismatch
-       dice, so this margin can move by about 1 dB with the next drawn cell.
+       fast lie at -41.17 dB and -41.26 dB. Each added device or drawn cell
+       draws new mismatch dice, so this margin can move by about 1 dB with
+       the next change.
    * - THD at 70 C with the passives high
      - Not run on this revision. On c8e7bc8 it missed -40 dB on every
        process at 0.81 V (NIPAF architecture, section 12.6).
@@ -770,10 +811,16 @@ The items below are open or carry a small margin on this revision.
      - 41.0 dB worst, against 53.2 dB with only nipaf_bq1 extracted. The
        cause was not analysed. The row is a stretch row, and 30 dB is met.
    * - Cost of the sign-off
-     - 356 R of CPU time against the 300 R that NIPAF architecture, section
-       12.1, sets, because most slow ripple runs still stall in the wake-up
-       (design notes, section 8.5). The clean-clone run took 773 s on
-       8 cores.
+     - 418 R of CPU time (R = 10.84 s, 75.6 minutes) against the 300 R that
+       NIPAF architecture, section 12.1, sets, because most slow ripple runs
+       still stall in the wake-up (design notes, section 8.5). The
+       clean-clone run of 24f5f29 took 943 s on 8 cores.
+   * - Release of the start-up kick
+     - At ff, 0.99 V with the passives high the kick's pull-up carries 0.73
+       to 0.80 of the current of the one VNB unit that releases it, so a
+       pull-up about 1.3 times stronger would leave the kick partly on.
+       With both pull-ups 1.5 times wider the filter still woke at 0 C and
+       27 C (scratch runs of the wake bench, design notes, section 2.15).
    * - VCM sink node at the hold release
      - At slow, vcv in nipaf_vcm rises to 1.28 V for a few microseconds
        after the hold releases, forward-biasing a junction by about 0.47 V

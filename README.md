@@ -26,8 +26,9 @@ nipaf_vcm  ── VCM = VDDA − V_FB (PNP complementary current) ── CMFB re
 ## Results
 
 The table gives every row of the sign-off run inside `.ci/run` on a clean
-clone of commit efd05a4, whose last lines read SIGNOFF PASS for nipaf,
-nipaf_bq1 and nipaf_bq2 (doc/characteristics.rst, generated from that run).
+clone of commit 24f5f29, whose last lines read SIGNOFF PASS for nipaf,
+nipaf_bq1, nipaf_bq2 and nipaf_ff_passives_high (doc/characteristics.rst,
+generated from that run).
 Both biquads are simulated in every bench from Magic's extraction of their
 drawn layout, with parallel fingers merged by `make layout`; the other
 blocks are schematic. So the rows of the whole filter are tagged extracted
@@ -35,26 +36,30 @@ in doc/characteristics.rst. The two own rows (V_FB slope, W1 less VCM) come
 from the bias bench, which holds only the schematic nipaf_bias and
 nipaf_vcm. Model cutoff and dynamic range come from the state-space model,
 read against the transistor filter. That `.ci/run` printed a ci time of
-773 s on 8 cores, where the reference load gave R = 12.76 s, and its benches
-and faults used 356 R of CPU time (design notes, section 8.5).
+943 s on 8 cores, where the reference load gave R = 10.84 s, and its benches
+and faults used 418 R (75.6 minutes) of CPU time (design notes, section
+8.5).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.14 kHz (9.66 kHz at tt, 11.55 kHz at fast) | slow | met |
 | Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.20 dB at tt, 0.52 dB | fast | met |
-| PSRR at 1 kHz, 30 samples | 40 dB min | 46.8 dB | slow, sample 21 | met |
-| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.90 dB (-43.12 dB at tt, -42.35 dB at slow); 1 of 90 runs within 1 dB of the limit | fast, sample 25 | met |
+| PSRR at 1 kHz, 30 samples | 40 dB min | 48.3 dB | slow, sample 24 | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.68 dB (-42.87 dB at tt, -42.32 dB at slow); 1 of 90 runs within 1 dB of the limit | fast, sample 25 | met |
 | Noise, 100 Hz to 10 kHz | 120 uVrms max | 73.5 uVrms | tt | met |
-| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.011 dB, 2.83 mV | slow | met |
+| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.0001 dB, 1.76 mV | tt, slow | met |
+| The same at ff, 0.99 V with the passives high, 0 C to 70 C (nipaf_ff_passives_high) | 0.5 dB, 10 mV max | 0.0001 dB, 1.57 mV | 0 C | met |
+| The same after a power-up with PD high (own rows, nipaf_ff_passives_high) | 0.5 dB, 10 mV max | 0.0001 dB, 1.57 mV | 0 C | met |
+| Settled tone after the wake-up and the power-up (own rows, nipaf_ff_passives_high) | 89 mV min | 97.9 mV | 70 C | met |
 | Active power at 0.9 V | 40 uW max | 24.0 uW | tt | met |
 | Power-down current | 100 nA max | 89.3 nA | fast | met |
 | Least phase margin | 45 deg min | 52.1 deg (bias loop) | fast | met |
 | Start-up current | 50 nA min | 552 nA | slow | met |
-| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 193.2 mV; none of 180 runs within 4 mV of the limit | fast, 0.81 V, sample 8 | met |
+| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 192.8 mV; none of 180 runs within 7 mV of the limit | fast, 0.81 V, sample 24 | met |
 | Model cutoff against the transistor filter | 3 % max | 1.29 % | fast | met |
 | V_FB at 0 C less at 70 C (own row) | 0 mV to 15 mV | 4.0 mV (5.1 mV at tt, 5.3 mV at slow) | fast | met |
-| W1 less VCM at 0 C and 70 C (own row) | 2 mV max | 0.31 mV | slow | met |
-| Ripple rejection (stretch), 30 samples | 30 dB min | 41.0 dB | fast, sample 16 | met |
+| W1 less VCM at 0 C and 70 C (own row) | 2 mV max | 0.30 mV | slow | met |
+| Ripple rejection (stretch), 30 samples | 30 dB min | 41.0 dB | fast, sample 20 | met |
 | Dynamic range (stretch) | 58 dB min | 61.4 dB | fast | met |
 
 The datasheet (doc/datasheet.rst) has the pins and interface requirements,
