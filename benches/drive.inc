@@ -13,4 +13,6 @@ vss VSS 0 0
 * power-down pin, 10 ns edge
 vpd PD VSS pwl(0 {pd_hi} {pd_t} {pd_hi} {pd_t+10n} {pd_lo})
 
+* Named relative to this file, because ngspice resolves an include nested
+* in another against the folder of the file that holds it.
 .include stage.inc

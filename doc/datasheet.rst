@@ -171,8 +171,8 @@ extraction with their parallel fingers merged (section 8.2).
 .. include:: characteristics.rst
 
 The table above was generated from the sign-off run inside ``.ci/run`` on a
-clean clone of commit 24f5f29, which read SIGNOFF PASS. That revision adds
-two devices to the start-up of nipaf_bias (section 7). The kit draws one
+clean clone of commit 7c9b949, which read SIGNOFF PASS. Revision 24f5f29
+added two devices to the start-up of nipaf_bias (section 7). The kit draws one
 mismatch number per device in netlist order, so every sample after them
 draws other dice (NIPAF architecture, section 12.1). Against the run of
 efd05a4 the worst THD moved from -40.90 dB to -40.68 dB (fast, sample 25),
@@ -592,8 +592,8 @@ PD high turns the header off, disables the start-up branch, pulls the CMFB
 outputs and the bias mirror gate to VSS and the unit gate line and VCM to
 VDD, and clamps every integrating node and both outputs to VDD. VDDA then
 has no DC path to VSS. The PNP's base node rises to VDDA and the reference
-draws nothing. The power-down current of this revision was not recorded
-here (section 3 gives revision 47752fb's).
+draws nothing. The power-down current is 89.3 nA at fast, 0.99 V, 70 C
+(section 3).
 
 When PD falls, the bias loop starts first. The start-up kick pulls the
 loop node down and opens the replicas' cascodes, and it lets go once one
@@ -613,7 +613,7 @@ after a power-up in which the supply ramps from 0 V over 1 ms with PD high
 and PD falls at its end. At ff, 0.99 V the kick's pull-up is strongest
 against the loop current, and there the kick once held the loop in a
 low-current state (design notes, section 2.15). The table below gives the
-worst figures of the CI run of 24f5f29 (configurations nipaf and
+worst figures of the CI run of 7c9b949 (configurations nipaf and
 nipaf_ff_passives_high, both biquads extracted).
 
 .. list-table::
@@ -637,11 +637,13 @@ nipaf_ff_passives_high, both biquads extracted).
      - 97.9 mV (70 C)
 
 The limits are 0.5 dB and 10 mV in the window from 0.4 ms to 1.4 ms after
-PD falls, and 89 mV of settled tone for 100 mV peak at the input. The other
-crossings of process, supply, temperature and passives were not run with
-the wake or power-up bench on this revision, except ss, 0.81 V, 70 C with
-the passives high, where the wake bench gave 1.2 mV of common-mode error
-(``signoff sim``, nominal, on the netlists of 24f5f29).
+PD falls, and 89 mV of settled tone for 100 mV peak at the input. The
+power-up bench also woke the filter at tt, slow and fast (1.40 mV, 2.66 mV
+and 1.08 mV of common-mode error), both benches at ff, 0.99 V, 0 C with
+the passives low (1.47 mV), and the wake bench at ss, 0.81 V, 70 C with
+the passives high (1.21 mV), in ``signoff sim`` runs, nominal, on the
+netlists of 24f5f29. No other crossing of process, supply, temperature and
+passives was run with these benches on this revision.
 
 .. figure:: wakeup.png
 
@@ -811,10 +813,10 @@ The items below are open or carry a small margin on this revision.
      - 41.0 dB worst, against 53.2 dB with only nipaf_bq1 extracted. The
        cause was not analysed. The row is a stretch row, and 30 dB is met.
    * - Cost of the sign-off
-     - 418 R of CPU time (R = 10.84 s, 75.6 minutes) against the 300 R that
+     - 393 R of CPU time (R = 11.31 s, 74.2 minutes) against the 300 R that
        NIPAF architecture, section 12.1, sets, because most slow ripple runs
        still stall in the wake-up (design notes, section 8.5). The
-       clean-clone run of 24f5f29 took 943 s on 8 cores.
+       clean-clone run of 7c9b949 took 860 s on 8 cores.
    * - Release of the start-up kick
      - At ff, 0.99 V with the passives high the kick's pull-up carries 0.73
        to 0.80 of the current of the one VNB unit that releases it, so a

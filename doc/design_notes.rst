@@ -889,6 +889,19 @@ the wake-up at ff with the passives high.
    both biquads extracted by Magic (``signoff sim`` at slow, nominal, with
    ``rusage all``, on commit efd05a4).
 
+   ``.ci/run`` on a clean clone of 7c9b949, after the start-up change of
+   section 2.15 and with the configuration nipaf_ff_passives_high added,
+   took 860 s on 8 cores (spec of nipaf 547 s, its faults 114 s), with
+   R = 11.31 s, the median of three runs of the reference load beside it
+   (13.13 s, 11.31 s and 10.23 s). The benches and faults used 74.2
+   CPU-minutes, 393 R: psrr and ripple 191 R (17 of the 30 slow ripple
+   runs 50 s to 158 s, the others about 5 s), thd 75 R with no run above
+   1.2 R, junction 28 R, model 24 R, the other benches of nipaf 27 R, the
+   faults 28 R against 25 R, and the wake and power-up rows at ff with the
+   passives high 20 R. Against efd05a4 the benches of nipaf took 65.0
+   CPU-minutes against 71.1 and 345 R against 334 R, the difference in R
+   coming from R itself (11.31 s against 12.76 s).
+
 8.6 Sink diode node of nipaf_vcm above the supply at the hold release
    In the slow wake-up, vcv (the drain of the VCM string's sink, behind the
    diode xmcv) rises from 0.75 V to 1.28 V on a 0.81 V supply at about

@@ -302,6 +302,13 @@ point at the corner's process and passives).
        4.0 mV (fast) (run on commit 391cf71), against -14.1 mV, -12.1 mV
        and -16.8 mV before (the same bench on the netlists of revision
        47752fb)
+   * - S1
+     - At ff, 0.99 V with the passives high the kick held a low-current
+       state and the filter never woke.
+     - serious
+     - xms4 of three L 20 in series (design notes 2.15).
+     - nipaf_ff_passives_high rows
+     - met, 1.57 mV worst (CI of 7c9b949)
 
 4. Review of the simulation cost
 --------------------------------

@@ -26,7 +26,7 @@ nipaf_vcm  ── VCM = VDDA − V_FB (PNP complementary current) ── CMFB re
 ## Results
 
 The table gives every row of the sign-off run inside `.ci/run` on a clean
-clone of commit 24f5f29, whose last lines read SIGNOFF PASS for nipaf,
+clone of commit 7c9b949, whose last lines read SIGNOFF PASS for nipaf,
 nipaf_bq1, nipaf_bq2 and nipaf_ff_passives_high (doc/characteristics.rst,
 generated from that run).
 Both biquads are simulated in every bench from Magic's extraction of their
@@ -36,8 +36,8 @@ in doc/characteristics.rst. The two own rows (V_FB slope, W1 less VCM) come
 from the bias bench, which holds only the schematic nipaf_bias and
 nipaf_vcm. Model cutoff and dynamic range come from the state-space model,
 read against the transistor filter. That `.ci/run` printed a ci time of
-943 s on 8 cores, where the reference load gave R = 10.84 s, and its benches
-and faults used 418 R (75.6 minutes) of CPU time (design notes, section
+860 s on 8 cores, where the reference load gave R = 11.31 s, and its benches
+and faults used 393 R (74.2 minutes) of CPU time (design notes, section
 8.5).
 
 | Row | Limit | Worst | Where | Status |
