@@ -35,7 +35,8 @@ NETS = {
     "A2P": "xdut.xcore.A2P", "A2N": "xdut.xcore.A2N",
     "B2P": "OUTP", "B2N": "OUTN",
 }
-FILTER_FILES = ["cells/nipaf_core.spice", "cells/nipaf.spice", "benches/stage.inc"]
+STAGE = "benches/stage.inc"
+FILTER_FILES = ["cells/nipaf_core.spice", "cells/nipaf.spice", STAGE]
 
 
 class BenchError(Exception):
@@ -205,10 +206,10 @@ def capacitances(runner):
 
 def drive_bandwidth():
     """The driving stage's common-mode loop bandwidth, from the benches' fixture."""
-    text = (ROOT / "benches" / "stage.inc").read_text()
+    text = (ROOT / STAGE).read_text()
     match = re.search(r"^\.param\b.*\bdrv_bw=(\S+)", text, re.MULTILINE)
     if not match:
-        raise BenchError("benches/stage.inc: no drv_bw")
+        raise BenchError(f"{STAGE}: no drv_bw")
     return spice_number(match.group(1))
 
 
