@@ -9,7 +9,7 @@ vdda VDD VDDA 0
 vpdb VDD PDB 0
 
 xbias VDDA 0 PDB VBPO VBL VBP VNB VNR nipaf_bias
-xvcm  VDDA 0 VNB VBL VCM VNR nipaf_vcm
+xvcm  VDDA 0 VNB VBL VCM VNR VBP nipaf_vcm
 
 * filter gate and well load
 cvbp VBP VDDA 136p
@@ -20,7 +20,7 @@ vddpd VDD VDDAPD 0
 vbppd VDD VBPPD 0
 vnbpd VNBPD 0 0
 xbpd VDDAPD 0 0 VBLPD VBLPD VBPPD VNBPD VNRPD nipaf_bias
-xvpd VDDAPD 0 VNBPD VBLPD VCMPD VNRPD nipaf_vcm
+xvpd VDDAPD 0 VNBPD VBLPD VCMPD VNRPD VBPPD nipaf_vcm
 
 * wake-up copy: VDD up from the start, PD released at 10.5 ms; header (as in
 * nipaf_pd), VNB
@@ -33,7 +33,7 @@ xhdw  VDDAW PDW  VDDW VDDW sky130_fd_pr__pfet_01v8 w=1200 l=0.25 nf=1200
 xpdnw VNBW  PDW  0    0    sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xpupw VBPW  PDBW VDDW VDDW sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xbw   VDDAW 0 PDBW VBLW VBLW VBPW VNBW VNRW nipaf_bias
-xvw   VDDAW 0 VNBW VBLW VCMW VNRW nipaf_vcm
+xvw   VDDAW 0 VNBW VBLW VCMW VNRW VBPW nipaf_vcm
 cvbpw VBPW VDDAW 136p
 cvcmw VCMW VDDAW 20p
 

@@ -9,7 +9,7 @@
 vdd VDDA VSS {vdd}
 vss VSS 0 0
 xbias VDDA VSS VDDA VBL VBL VBP VNB VNR nipaf_bias
-xvcm  VDDA VSS VNB VBL VCM VNR nipaf_vcm
+xvcm  VDDA VSS VNB VBL VCM VNR VBP nipaf_vcm
 ehold HOLD VSS VCM VSS 1
 
 * node A: input unit and feedback unit

@@ -7,7 +7,7 @@
 vdd VDDA VSS dc {vdd} ac {sup_ac}
 vss VSS 0 0
 xbias VDDA VSS VDDA VBL VBL VBP VNB VNR nipaf_bias
-xvcm  VDDA VSS VNB VBL VCM VNR nipaf_vcm
+xvcm  VDDA VSS VNB VBL VCM VNR VBP nipaf_vcm
 xcm   VDDA VSS HOLDP HOLDN VCM VBP VCN nipaf_cmfb
 
 * well drive, differential

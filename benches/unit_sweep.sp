@@ -8,7 +8,7 @@
 * sources set from the operating point of these blocks.
 vddb VDDB VSS {vdd}
 xbias VDDB VSS VDDB VBL VBL VBP VNB VNR nipaf_bias
-xvcm  VDDB VSS VNB VBL VCM VNR nipaf_vcm
+xvcm  VDDB VSS VNB VBL VCM VNR VBP nipaf_vcm
 ecm   HOLDCM VSS VCM VSS 1
 xcm   VDDB VSS HOLDCM HOLDCM VCM VBP VCN nipaf_cmfb
 

@@ -62,7 +62,7 @@ xrx13  rx12  rx13  VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
 xrx14  rx13  rx14  VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
 xrx15  rx14  rx15  VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
 xrx16  rx15  rx16  VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
-xrx17  rx16  w2    VSS       sky130_fd_pr__res_high_po w=0.35 l=6.04
+xrx17  rx16  w2    VSS       sky130_fd_pr__res_high_po w=0.35 l=8.1
 xrb1   w2    rb1   VSS       sky130_fd_pr__res_high_po w=0.35 l=79.3
 xrb2   rb1   rb2   VSS       sky130_fd_pr__res_high_po w=0.35 l=79.3
 xrb3   rb2   rb3   VSS       sky130_fd_pr__res_high_po w=0.35 l=79.3
@@ -208,13 +208,15 @@ xms4c k4b   kick  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.21 as=0
 * and the wells follow VCM, which moves about three times as far as the loop
 * node (V_FB times gm/ID). On the loop node that load is a negative
 * capacitance and the loop oscillates, so the loop drives only the replicas
-* and the 1x diode below sets VBP at 1/gm (about 100 kOhm).
+* and the 1x diode below sets VBP at 1/gm (about 100 kOhm). Its sink is
+* 1.17 I (four units of W 18.78), and nipaf_vcm returns a copy of I_G into
+* VBP that falls with temperature.
 xmdb  VBP   VBP   VDDA W1   sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=10
 + ad=50 as=50 pd=110 ps=110
-xmnba VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=17 ps=17
-xmnbb VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=17 ps=17
-xmnbc VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=17 ps=17
-xmnbd VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=8 as=8 pd=17 ps=17
+xmnba VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=18.78 l=16 ad=10 as=10 pd=22 ps=22
+xmnbb VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=18.78 l=16 ad=10 as=10 pd=22 ps=22
+xmnbc VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=18.78 l=16 ad=10 as=10 pd=22 ps=22
+xmnbd VBP   VNB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=18.78 l=16 ad=10 as=10 pd=22 ps=22
 
 * ----------------------------------------------------------------------------
 * Loop node load and power-down pull-up

@@ -12,7 +12,7 @@
 xpd   VDD VSS PD PDB VDDA VBP VCM VNB VCNA1 VCNB1 VCNA2 VCNB2
 +     A1P A1N B1P B1N A2P A2N OUTP OUTN nipaf_pd
 xbias VDDA VSS PDB VBPO VBL VBP VNB VNR nipaf_bias
-xvcm  VDDA VSS VNB VBL VCM VNR nipaf_vcm
+xvcm  VDDA VSS VNB VBL VCM VNR VBP nipaf_vcm
 
 * biquads
 xbq1 VDDA VSS INP INN B1P B1N A1P A1N VBP VCM VCNA1 VCNB1 VGA1 VGB1 nipaf_bq1

@@ -2,7 +2,7 @@
 * nipaf_vcm.spice  complementary current and VCM = VDDA - V_FB
 * ----------------------------------------------------------------------------
 
-.subckt nipaf_vcm VDDA VSS VNB VBL VCM VNR
+.subckt nipaf_vcm VDDA VSS VNB VBL VCM VNR VBP
 
 * ----------------------------------------------------------------------------
 * Complementary current
@@ -69,6 +69,14 @@ xmnra  VNR   VNR   vrr  VSS  sky130_fd_pr__nfet_01v8_lvt w=15.2 l=16 ad=8 as=8 p
 xmnrb  vrr   VNR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=15.2 l=16 ad=8 as=8 pd=17 ps=17
 xmnrc  VNR   VNR   vrr  VSS  sky130_fd_pr__nfet_01v8_lvt w=15.2 l=16 ad=8 as=8 pd=17 ps=17
 xmnrd  vrr   VNR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=15.2 l=16 ad=8 as=8 pd=17 ps=17
+
+* copy of I_G into the units' gate line. The VBP diode carries the 1.17 I
+* of its sink less 1.04 I_G, so the units run 4 % to 6 % below the replica's
+* density at 0 C and 1 % to 3 % above it at 70 C, and their gmb rises with
+* temperature. At the replica's density the cutoff fell 8 % from 0 C to
+* 70 C (design notes 2.16).
+xmgp  VBP   VBL   VDDA g    sky130_fd_pr__pfet_01v8_lvt w=20.8 l=16 nf=2
++ ad=10 as=10 pd=22 ps=22
 
 * base sink, 1.25 times I_G from both gate lines, so the PNP's base current
 * is a quarter of I_G at every corner and temperature and V_EB does not
@@ -137,7 +145,7 @@ xrw5   rw4   rw5   VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
 xrw6   rw5   rw6   VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
 xrw7   rw6   rw7   VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
 xrw8   rw7   rw8   VSS       sky130_fd_pr__res_high_po w=0.35 l=9.55
-xrw9   rw8   VCM   VSS       sky130_fd_pr__res_high_po w=0.35 l=2.35
+xrw9   rw8   VCM   VSS       sky130_fd_pr__res_high_po w=0.35 l=4.6
 xmnc  v2    VNR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=23.06 l=16 nf=2
 + ad=12 as=12 pd=26 ps=26
 

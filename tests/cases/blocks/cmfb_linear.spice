@@ -13,7 +13,7 @@ rbl VBL VSS 1meg
 rnr VNR VSS 1meg
 .ends nipaf_bias
 
-.subckt nipaf_vcm VDDA VSS VNB VBL VCM VNR
+.subckt nipaf_vcm VDDA VSS VNB VBL VCM VNR VBP
 ecm VCM VSS VDDA VSS 0.8
 .ends nipaf_vcm
 
