@@ -10,8 +10,9 @@ built, its cause and the fix that is now in the cells. Figures are schematic
 figures from ngspice runs at the typical corner unless stated. Notes 1 to 4
 come from the first cut, notes 5 and 6 from the mismatch work and the layout
 of nipaf_bq1, note 7 from the state-space model, notes 2.7 to 2.13 from
-the reference whose V_FB does not rise with temperature, and note 2.15 from
-the wake-up at ff with the passives high.
+the reference whose V_FB does not rise with temperature, note 2.15 from
+the wake-up at ff with the passives high, and note 2.16 from the cutoff at
+ss, 70 C with the passives high.
 
 1. Filter core
 --------------
@@ -281,6 +282,80 @@ the wake-up at ff with the passives high.
    fires during the slow wake-up, and with the estimate rel recovered in
    30 us instead of 10 us, which left 43.6 mV of common-mode error after a
    power-up at slow.
+
+2.16 Cutoff fell with temperature at ss with the passives high
+   At ss, 0.81 V, 70 C with res_high_po and MIM high the cutoff was 7491 Hz
+   against 7500 Hz (7530 Hz at 0.99 V). The cutoff fell about 8 % from 0 C
+   to 70 C at every process and passive corner: 8139 Hz to 7491 Hz there,
+   12592 Hz to 11553 Hz at ff, 0.99 V with the passives low (ac bench,
+   ``signoff sim``, nominal, on the cells of 7c9b949). The unit bench gave a
+   gmb of 2.99 uS at 0 C and 2.84 uS at 70 C at ss with the passives high,
+   4.9 % less. The kit's res_high_po body has a temperature coefficient of
+   0.514e-3 per K, which raises R_B by 3.7 % over the range, and the rest
+   is the replica's departure from weak inversion (gmb 3.3 % over
+   ln 2 / R_B at 70 C). The further 3 % of the cutoff was not taken apart;
+   the units' output conductance rises from 0.107 uS to 0.126 uS over the
+   same range. The fixed-gmb loop therefore holds the cutoff against the
+   process and not against temperature.
+
+   The wake-up at the same corner read 17.8 mV of common-mode error in the
+   window on the cells of a132395, before the change of note 2.15. The
+   kick's cascode pull-down held W1 near 0.57 V during the kick, the loop
+   then started late, and VCM was still 14 mV above its final level 400 us
+   after PD fell. With the pull-down of note 2.15 the same bench gives
+   1.21 mV. Both rows are kept at ss, 70 C with the passives high, at both
+   supply ends, in nipaf_ss_passives_high.
+
+   Four changes were tried with the ac bench at nine or more corners, the wake
+   bench at slow and the thd bench at 70 C with the passives high
+   (``signoff sim``, nominal). THD at 70 C with the passives high already
+   misses -40 dB and was held within 0.1 dB of its figure before the change.
+   The table gives the lowest and highest cutoff over ss with the passives
+   high and ff with the passives low, and THD at ss, 0.81 V and at ff,
+   0.81 V, 70 C with the passives high (-40.04 dB and -39.13 dB before).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Cutoff, lowest and highest
+        - THD, ss and ff, 70 C, passives high
+        - Wake at slow
+      * - Three quarters of I_C sunk one R_B segment below w2, strings
+          scaled to 0.925 and retuned for V_FB
+        - 7691 Hz, 12208 Hz
+        - not run
+        - 5.30 mV
+      * - VBP diode on 1.3 I less 1.66 I_G
+        - 7642 Hz, 12236 Hz
+        - -39.80 dB, -38.76 dB
+        - 1.61 mV
+      * - VBP diode on 1.17 I less 1.04 I_G
+        - 7544 Hz, 12254 Hz
+        - -39.94 dB, -38.96 dB
+        - not run
+      * - The same with V_FB 0.5 mV higher (kept)
+        - 7559 Hz, 12263 Hz
+        - -40.08 dB, -39.11 dB
+        - 1.59 mV
+
+   The first change puts I_C into the loop's well step, so that the loop
+   current itself rises with temperature. The cutoff was flat at ss, but
+   I_C comes from VNR, which settles after the loop at wake-up, and the loop
+   current overshot to 1.4 times its final value at slow. The wider I_C
+   copies also raised the power-down current to 96.8 nA and to 101.1 nA
+   with the driving stage off, because VNR sits at 0.2 V in power-down and
+   every VNR copy conducts. The loop is left as it was. Instead the VBP
+   diode, which sets the units' gate line, carries its sink's 1.17 I less
+   a copy of I_G (xmgp in nipaf_vcm), which falls by a quarter from 0 C to
+   70 C. The units run 4 % to 6 % below the replica's density at 0 C and
+   1 % to 3 % above it at 70 C, and the cutoff falls 2.5 % at ss with the
+   passives high and 4.1 % at ff with the passives low. THD at 70 C with
+   the passives high lost about 0.13 dB for each per cent that the cutoff
+   rose there, so the sink ratio keeps the units' current at 70 C within
+   about 1 % of its level before at ss, and V_FB is raised 0.5 mV by the two
+   trim segments (R_X 6.04 um to 8.1 um, R_W 2.35 um to 4.6 um), which
+   gains THD back at about 0.3 dB per mV.
 
 3. Distortion
 -------------
