@@ -17,7 +17,10 @@ held without trim by a fixed-transconductance bias. A 1x and a 2x replica of
 the unit's input device, with the 2x well I_S R_B above the 1x well, force the
 replica's bulk transconductance to ln 2 / R_B (scaled by the string's share
 of the loop current) against res_high_po. Every unit runs at the replica's
-current density, well voltage and drain voltage. The well voltage V_FB below
+well voltage and drain voltage. Its gate line takes back a copy of a current
+that falls with temperature, so the units run a few per cent below the
+replica's current density at 0 C and slightly above it at 70 C, which holds
+the cutoff over temperature (section 3.1). The well voltage V_FB below
 VDDA is the loop's well step plus a complementary part from the kit's
 vertical PNP, so it falls slightly from 0 C to 70 C instead of rising
 (section 3.1).
@@ -38,11 +41,11 @@ NIPAF has no logic, so no logic bench or digital flow exists for it. PD acts
 on the analog blocks directly.
 
 Figures tagged extracted come from ngspice runs of the transistor netlist in
-which the first biquad, nipaf_bq1, is Magic's extraction of its drawn layout
-and the other blocks are schematic (junction areas and estimated wire loads).
-Unless a figure names another run, it comes from the run ``signoff run
-signoff/nipaf.toml`` whose revision the table of section 3 names. That run's
-last line read SIGNOFF OPEN, and its open rows are marked in that table.
+which both biquads are Magic's extraction of their drawn layout, with
+parallel fingers merged, and the other blocks are schematic (junction areas
+and estimated wire loads). Unless a figure names another run, it comes from
+the run ``signoff run signoff/nipaf.toml`` whose revision the table of
+section 3 names. That run's last line read SIGNOFF PASS.
 
 The blocks are hand-written SPICE subcircuits. Their currents at tt are
 listed below.
@@ -56,12 +59,13 @@ listed below.
    * - nipaf_bias
      - fixed-gmb loop (1x and 2x replicas, drain cascodes, current
        comparator at half the loop current, start-up, overcurrent release),
-       the diode that drives the unit gate line VBP, and the well string
-       whose top part carries the complementary current
-     - 4.1 uA with nipaf_vcm
+       the diode that drives the unit gate line VBP from a 1.17 I sink, and
+       the well string whose top part carries the complementary current
+     - 4.0 uA with nipaf_vcm
    * - nipaf_vcm
-     - the complementary current (PNP, well diode, R_C) and VCM = VDDA -
-       V_FB from a string that copies the bias string at twice its current
+     - the complementary current (PNP, well diode, R_C), its copy into VBP,
+       and VCM = VDDA - V_FB from a string that copies the bias string at
+       twice its current
      - included above
    * - nipaf_gm
      - unit transconductor, W/L 100/8 input pair, lvt NMOS loads W/L 2/16
@@ -79,8 +83,7 @@ listed below.
      - leakage, and the release's bias
    * - nipaf_core, nipaf
      - the blocks with their loop-break pins, and the macro that joins them
-     - about 25.8 uA in all (24.7 uA of revision 47752fb and the 1.06 uA
-       that the bias bench adds at tt)
+     - 26.4 uA in all (23.8 uW at 0.9 V, power bench)
 
 2. Pins and interface requirements
 ----------------------------------
@@ -171,15 +174,14 @@ extraction with their parallel fingers merged (section 8.2).
 .. include:: characteristics.rst
 
 The table above was generated from the sign-off run inside ``.ci/run`` on a
-clean clone of commit 7c9b949, which read SIGNOFF PASS. Revision 24f5f29
-added two devices to the start-up of nipaf_bias (section 7). The kit draws one
-mismatch number per device in netlist order, so every sample after them
-draws other dice (NIPAF architecture, section 12.1). Against the run of
-efd05a4 the worst THD moved from -40.90 dB to -40.68 dB (fast, sample 25),
-the worst PSRR from 46.8 dB to 48.3 dB and the worst forward bias from
-193.2 mV to 192.8 mV. The wake-up at slow improved from 2.83 mV to
-1.76 mV, and the other nominal figures moved by 0.013 mV (W1 less VCM at
-slow) or less.
+clean clone of commit 85a9fc0, which read SIGNOFF PASS. Revision 2b08968
+added the gate line's copy of I_G to nipaf_vcm (section 3.1), which draws
+new mismatch dice for every device after it in the netlist (NIPAF
+architecture, section 12.1), and raised V_FB by 0.5 mV. Against the run of
+7c9b949 the cutoff moved from 8.14 kHz to 7.76 kHz at slow, 9.66 kHz to
+9.52 kHz at tt and 11.55 kHz to 11.76 kHz at fast. The worst THD moved from
+-40.68 dB to -40.81 dB (fast, sample 25), the worst forward bias from 192.8 mV to
+193.2 mV, and the worst PSRR stayed at 48.3 dB (slow, now sample 16).
 
 3.1 Reference
 ~~~~~~~~~~~~~
@@ -191,10 +193,23 @@ current of a vertical PNP's V_EB less a well diode's V_SW across R_C (I_G),
 less a copy of the loop current, so it falls to about a third from 0 C to
 70 C and cancels the rise of dV. VCM comes from a string that copies the
 bias string at twice its current and takes the same copy of I_R, so it
-follows the replica well W1 at every temperature. The table below gives the
+follows the replica well W1 at every temperature.
+
+The units' gate line VBP is set by a diode copy of the replica whose sink is
+1.17 I. A copy of I_G returns 1.04 I_G into VBP, so the diode, and every
+unit with it, carries 1.17 I less 1.04 I_G. I_G falls by about a quarter
+from 0 C to 70 C while I rises, so the units run 4 % to 6 % below the
+replica's current density at 0 C and 1 % to 3 % above it at 70 C. At the
+replica's density the units' gmb fell 4.9 % over that range, through R_B's
+temperature coefficient and the replica's departure from weak inversion,
+and the cutoff fell 8 %. With the copy the cutoff falls 2.5 % on the slow
+corner's process and passives and 4.1 % on the fast corner's (ac bench,
+0.99 V for fast and 0.81 V for slow, design notes 2.16).
+
+The table below gives the
 bias bench at each corner's process and passives, each point at the end of
-a supply ramp (schematic nipaf_bias and nipaf_vcm, ``signoff sim
-signoff/nipaf.toml bias --corner C`` inside the run on commit 391cf71).
+a supply ramp (schematic nipaf_bias and nipaf_vcm, bias bench of the
+sign-off run inside ``.ci/run`` on a clean clone of commit 85a9fc0).
 
 .. list-table::
    :header-rows: 1
@@ -204,33 +219,33 @@ signoff/nipaf.toml bias --corner C`` inside the run on commit 391cf71).
      - slow
      - fast
    * - V_FB at 0 C / 27 C / 70 C, 0.81 V (mV)
-     - 188.1 / 186.1 / 183.7
-     - 186.8 / 184.4 / 181.5
-     - 190.3 / 188.8 / 187.3
+     - 188.7 / 186.7 / 184.3
+     - 187.4 / 185.0 / 182.2
+     - 190.9 / 189.4 / 187.9
    * - V_FB at 0 C / 27 C / 70 C, 0.99 V (mV)
-     - 190.0 / 187.4 / 184.5
-     - 188.8 / 185.8 / 182.5
-     - 192.0 / 190.0 / 188.0
+     - 190.5 / 188.0 / 185.1
+     - 189.3 / 186.4 / 183.1
+     - 192.5 / 190.6 / 188.7
    * - V_FB at 0 C less V_FB at 70 C, corner supply (mV)
-     - 5.1
-     - 5.3
-     - 4.0
+     - 5.0
+     - 5.2
+     - 3.9
    * - W1 less VCM at 0 C / 70 C (mV)
-     - -0.21 / -0.16
-     - -0.31 / -0.20
-     - -0.00 / -0.00
+     - -0.24 / 0.12
+     - -0.36 / 0.05
+     - -0.00 / 0.32
    * - V_EB at 0 C / 70 C (mV)
      - 706 / 576
      - 707 / 581
      - 703 / 571
    * - I_G, I_R, I_C at 0 C (nA)
      - 131, 51, 195
-     - 121, 49, 182
+     - 121, 48, 182
      - 146, 54, 209
    * - I_G, I_R, I_C at 70 C (nA)
-     - 100, 15, 58
+     - 100, 15, 57
      - 92, 16, 61
-     - 112, 13, 51
+     - 111, 13, 51
    * - PNP base current at 0 C / 70 C (nA)
      - 28 / 27
      - 21 / 23
@@ -240,9 +255,9 @@ signoff/nipaf.toml bias --corner C`` inside the run on commit 391cf71).
      - 58
      - 240
    * - Bias and reference supply current (uA)
-     - 3.90
-     - 3.45
-     - 4.60
+     - 4.01
+     - 3.54
+     - 4.73
 
 Before this reference, V_FB rose from 0 C to 70 C by 14.1 mV (tt), 12.1 mV
 (slow) and 16.8 mV (fast) in the same bench on the landed netlists
@@ -250,10 +265,11 @@ Before this reference, V_FB rose from 0 C to 70 C by 14.1 mV (tt), 12.1 mV
 distortion at 0 C sat at the two ends of one slope. Over 30 mismatch samples
 at fast the junction bench gives a V_FB sigma of 2.0 mV in the whole filter,
 against 3.7 mV with single devices in the loop's mirrors (design notes 5.6).
-The bias and reference blocks draw 3.90 uA at tt in this bench, about
-0.9 uA more than on revision 47752fb (bias bench figures of the two
-revisions), inside the 1 uA budget of the architecture's revision 4
-(section 11); most of it is the PNP's emitter current and the complementary
+The bias and reference blocks draw 4.01 uA at tt in this bench. That is
+about 0.9 uA more than on revision 47752fb for the reference (bias bench
+figures of the two revisions) and 0.11 uA for the gate line's copy of I_G,
+which together use up the 1 uA budget of the architecture's revision 4
+(section 11). Most of it is the PNP's emitter current and the complementary
 current in R_X. The figure below shows V_FB and the
 replica well against temperature.
 
@@ -269,8 +285,9 @@ replica well against temperature.
 
 Each block's shortest bench was run once, without mismatch, at six
 crossings of the specification's ranges by ``make crossings`` on revision
-454d88b. The Crossings record holds every figure printed in that run. The last two crossings part temperature from the corner, where
-the complementary current is largest.
+2b08968. The Crossings record holds every figure printed in that run. The
+last two crossings part temperature from the corner, where the
+complementary current is largest.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +308,7 @@ the complementary current is largest.
      - ff, 0.99 V, 0 C, res_high_po and MIM low
 
 The figures that rows of the specification read are given below. The ac,
-junction and stability benches run the whole filter with nipaf_bq1
+junction and stability benches run the whole filter with both biquads
 extracted (tag extracted). The bias and pd_block benches run their own
 block's schematic (tag schematic).
 
@@ -309,85 +326,85 @@ block's schematic (tag schematic).
      - Tag
    * - Cutoff (kHz)
      - 7.5 to 12.5
-     - 9.82
-     - 9.25
-     - 13.88, missed
-     - 7.42, missed
-     - 10.31
-     - 13.08, missed
+     - 9.54
+     - 9.01
+     - 12.91, missed
+     - 7.21, missed
+     - 9.57
+     - 12.26
      - extracted
    * - Response error (dB)
      - 1.0
-     - 0.59
-     - 0.80
-     - 0.28
-     - 0.89
-     - 0.18
-     - 0.21
+     - 0.48
+     - 0.72
+     - 0.45
+     - 0.79
+     - 0.33
+     - 0.40
      - extracted
    * - Forward bias, nominal (mV)
      - 200
-     - 183.2
-     - 184.9
-     - 189.3
-     - 184.1
-     - 189.4
-     - 192.0
+     - 183.6
+     - 185.2
+     - 189.9
+     - 184.4
+     - 189.9
+     - 192.5
      - extracted
    * - Least phase margin (deg)
      - 45 min
-     - 62.2
+     - 62.1
      - 59.2
-     - 65.3
-     - 63.7
-     - 62.8
-     - 60.0
+     - 66.4
+     - 62.1
+     - 61.4
+     - 58.1
      - extracted
    * - V_FB at 0 C less at 70 C (mV)
      - 0 to 15
-     - 4.9
-     - 3.8
-     - 4.2
-     - 5.2
+     - 4.8
+     - 3.6
+     - 4.1
      - 5.1
-     - 4.0
+     - 5.0
+     - 3.9
      - schematic
    * - W1 less VCM, largest at 0 C and 70 C (mV)
      - 2
-     - 0.20
-     - 0.22
-     - 0.12
-     - 0.32
+     - 0.24
      - 0.21
-     - 0.00
+     - 0.40
+     - 0.36
+     - 0.24
+     - 0.32
      - schematic
    * - Header drop (mV)
      -
-     - 2.0
      - 2.0
      - 1.2
      - 12.3
      - 0.4
      - 2.1
      - 0.7
+     - schematic
 
-The cutoff leaves the window at the three crossings whose passives are
-pushed to one end. The cutoff scales as ln 2 / (R_B C) with R_B of
+The cutoff leaves the window at the two crossings whose passives are pushed
+against the process, ss with the passives low at 0 C and ff with the
+passives high at 70 C. The cutoff scales as ln 2 / (R_B C) with R_B of
 res_high_po and C of MIM, and the kit's res_high_po spread (1.336 to 1)
 times the MIM spread (1.26 to 1) is wider than the window (1.667 to 1), so
-no centring holds both ends without trim. Low passives at ff and 0 C give
-13.08 kHz, inside the 12.6 kHz to 14.2 kHz that the review estimated for
-that case (design review, case R4.1), because VCM stays on W1 there
-(0.00 mV). This case is listed as open.
+no centring holds both ends without trim. Both cases are listed as open.
+Every corner with its own passives lies inside the window, from 7.56 kHz
+(ss, 0.81 V, 70 C, passives high) to 12.26 kHz (ff, 0.99 V, 0 C, passives
+low), because the units' gate line holds the cutoff over temperature
+(section 3.1).
 
 The response error stays within the 1.0 dB of the response row at every
-crossing. It is largest, 0.89 dB, at ff, 0.99 V, 70 C with high passives,
-where the run on revision 382b32f gave 1.04 dB: V_FB at 70 C is about
-3 mV higher on the stacked loop mirrors, which raises the node gain at the
-hot crossings. signoff sim judges every row at the crossing it is given,
-so the record marks the response_tt row (0.5 dB, held at tt only) as
-missed at ss_hot, ff_hot_low_supply and ff_hot_passives_high; that row is
-not a limit at those crossings.
+crossing. It is largest, 0.79 dB, at ff, 0.99 V, 70 C with high passives.
+signoff sim judges every row at the crossing it is given, so the record
+marks the response_tt row (0.5 dB, held at tt only) as missed at
+ff_hot_low_supply and ff_hot_passives_high; that row is not a limit at
+those crossings.
 
 The bias bench ends a supply ramp at each temperature, so it gives the
 loop's working state at every crossing, ff_hot_passives_high included
@@ -445,8 +462,8 @@ below lists where each parameter comes from.
      - unit_sweep bench, the net current of one side against its well
        excursion (+/-150 mV) and its output excursion (+/-100 mV)
    * - Node capacitances
-     - the netlist that is simulated: Magic's extraction of nipaf_bq1, the
-       schematic of nipaf_bq2 with its estimates, the top-level wiring
+     - the netlist that is simulated: Magic's extraction of nipaf_bq1 and
+       nipaf_bq2 with their parallel fingers merged, the top-level wiring
        estimates and the 2 pF loads; each MIM size is evaluated by the
        kit's own device at the corner
 
@@ -486,7 +503,8 @@ The table below compares the model with the transistor benches at each
 corner. The cutoff comes from the model bench's own ac run of the filter,
 the transistor noise from the noise bench and the transistor PSRR and THD
 from the 30 mismatch samples of the psrr and thd benches, all from the run
-``signoff run signoff/nipaf.toml`` of this revision. The model's PSRR is
+``signoff run signoff/nipaf.toml`` inside ``.ci/run`` on a clean clone of
+commit 85a9fc0. The model's PSRR is
 given as the rms over mismatch and as the worst of 30 expected from it
 (sqrt(ln 30) times the rms, for a Rayleigh magnitude).
 
@@ -498,57 +516,58 @@ given as the rms over mismatch and as the worst of 30 expected from it
      - slow
      - fast
    * - Cutoff, model / transistors (kHz)
-     - 9.403 / 9.492
-     - 8.207 / 8.240
-     - 11.208 / 11.368
+     - 9.535 / 9.524
+     - 7.705 / 7.756
+     - 11.965 / 11.758
    * - Cutoff error (model_cutoff row, 3 % max)
-     - -0.93 %
-     - -0.40 %
-     - -1.41 %
+     - 0.12 %
+     - -0.65 %
+     - 1.77 %
    * - Model sections, f0 (kHz) and Q
-     - 9.38, 0.540 and 9.62, 1.285
-     - 8.22, 0.534 and 8.40, 1.294
-     - 11.09, 0.548 and 11.44, 1.279
+     - 9.61, 0.544 and 9.50, 1.295
+     - 7.77, 0.540 and 7.62, 1.312
+     - 12.24, 0.542 and 12.20, 1.253
    * - Shape error against a Butterworth, model / transistors (dB)
-     - 0.37 / 0.21
-     - 0.42 / 0.34
-     - 0.25 / 0.20
+     - 0.09 / 0.20
+     - 0.19 / 0.25
+     - 0.47 / 0.57
    * - Noise, 100 Hz to 10 kHz, model / transistors (uVrms)
-     - 73.4 / 74.4
-     - 70.3 / 72.3
-     - 75.3 / 74.7
+     - 72.4 / 74.1
+     - 71.9 / 73.3
+     - 68.7 / 70.5
    * - PSRR rms over samples, model / transistors (dB)
-     - 61.0 / 62.0
-     - 58.8 / 56.0
-     - 62.5 / 64.4
+     - 63.1 / 60.4
+     - 61.0 / 55.5
+     - 65.2 / 62.7
    * - PSRR worst of 30, model expected / transistors (dB)
-     - 55.6 / 52.8
-     - 53.5 / 47.9
-     - 57.2 / 55.9
+     - 57.8 / 52.4
+     - 55.7 / 48.3
+     - 59.9 / 54.7
    * - THD at 200 mVpp, model / transistors mean of 30 (dB)
-     - -43.7 / -43.6
-     - -42.4 / -42.0
-     - -45.0 / -45.0
+     - -44.8 / -44.4
+     - -44.3 / -43.4
+     - -43.0 / -41.9
    * - Largest output at -40 dB THD, model (mVpp)
-     - 242
-     - 228
-     - 257
+     - 255
+     - 251
+     - 233
    * - Dynamic range, model (dB, stretch row 58 dB min)
-     - 61.3
-     - 61.2
+     - 61.9
+     - 61.8
      - 61.6
 
-The model's cutoff lies 0.4 % to 1.4 % below the transistors'. Its noise is
-within 3 % of the noise bench's. Its PSRR rms over mismatch lies within
-2.8 dB of the transistors' rms (1.0 dB low at tt, 2.8 dB high at slow, 1.9 dB
-low at fast). The worst of 30 samples on the transistors lies 1.3 dB to
-5.6 dB below the value that the model's rms leads one to expect, because 30
-samples resolve the tail of the distribution only coarsely.
-The model's THD at 200 mVpp is within 0.4 dB of the mean of the transistor
-samples. It has no mismatch, so the worst sample (-40.0 dB at slow) lies
-beyond it. The model also predicts a differential output offset of 6.1 mV
-rms at tt from the units' mismatch, for which the specification gives no
-limit.
+The transistors' PSRR rms is the power mean of the 30 samples' ripple
+gains. The model's cutoff lies within 0.65 % below and 1.77 % above the
+transistors'. Its noise is within 3 % of the noise bench's. Its PSRR rms over
+mismatch lies 2.5 dB to 5.5 dB above the transistors' rms (2.7 dB at tt,
+5.5 dB at slow, 2.5 dB at fast), and the worst of 30 samples on the
+transistors lies 5.2 dB to 7.4 dB below the value that the model's rms
+leads one to expect, so the model's supply rejection is optimistic on this
+revision. The model's THD at 200 mVpp is within 1.1 dB of the mean of the
+transistor samples and lower than it at every corner. It has no mismatch, so
+the worst sample (-40.8 dB at fast) lies beyond it. The model also
+predicts a differential output offset of 5.8 mV rms at tt from the units'
+mismatch, for which the specification gives no limit.
 
 ``make model CORNER=tt`` runs the model bench at one corner and draws its
 curves into build/model/tt/.
@@ -592,7 +611,7 @@ PD high turns the header off, disables the start-up branch, pulls the CMFB
 outputs and the bias mirror gate to VSS and the unit gate line and VCM to
 VDD, and clamps every integrating node and both outputs to VDD. VDDA then
 has no DC path to VSS. The PNP's base node rises to VDDA and the reference
-draws nothing. The power-down current is 89.3 nA at fast, 0.99 V, 70 C
+draws nothing. The power-down current is 85.2 nA at fast, 0.99 V, 70 C
 (section 3).
 
 When PD falls, the bias loop starts first. The start-up kick pulls the
@@ -602,19 +621,22 @@ VCM pull-up are released only when the unit gate line VBP has come within
 about 40 mV of its working level, so that VBP's fall does not pull the
 wells into forward bias. The well diode of the reference hangs on the loop
 node VBL, so the complementary current is up before the release. The
-clamps release 99 us (tt), 282 us (slow) and 35 us (fast) after PD falls,
-and 66 us to 81 us at ff, 0.99 V with the passives high (wake bench,
-``signoff sim`` on the netlists of 24f5f29). Figure 4 shows the wake-up at
+clamps release 99 us (tt), 281 us (slow) and 35 us (fast) after PD falls,
+and 67 us to 83 us at ff, 0.99 V with the passives high (wake bench,
+``signoff sim`` on the netlists of 2b08968). Figure 4 shows the wake-up at
 the three corners.
 
-The filter wakes within the wake-up rows at the three corners and at ff,
+The filter wakes within the wake-up rows at the three corners, at ff,
 0.99 V with the passives high from 0 C to 70 C, both from power-down and
 after a power-up in which the supply ramps from 0 V over 1 ms with PD high
-and PD falls at its end. At ff, 0.99 V the kick's pull-up is strongest
-against the loop current, and there the kick once held the loop in a
-low-current state (design notes, section 2.15). The table below gives the
-worst figures of the CI run of 7c9b949 (configurations nipaf and
-nipaf_ff_passives_high, both biquads extracted).
+and PD falls at its end, and at ss, 70 C with the passives high at both
+supply ends. At ff, 0.99 V the kick's pull-up is strongest against the loop
+current, and there the kick once held the loop in a low-current state. At
+ss, 70 C with the passives high the same kick once delayed the loop, and
+VCM was still settling in the window (design notes, sections 2.15 and
+2.16). The table below gives the worst figures of the CI run of 85a9fc0
+(configurations nipaf, nipaf_ff_passives_high and nipaf_ss_passives_high,
+both biquads extracted).
 
 .. list-table::
    :header-rows: 1
@@ -624,25 +646,28 @@ nipaf_ff_passives_high, both biquads extracted).
      - Common-mode error
      - Settled tone
    * - From power-down, tt, slow and fast
-     - 0.0001 dB (tt)
-     - 1.76 mV (slow)
+     - 0.002 dB (slow)
+     - 1.59 mV (slow)
      - not a row
    * - From power-down, ff, 0.99 V, passives high, 0 C to 70 C
-     - 0.0001 dB (0 C)
-     - 1.57 mV (0 C)
-     - 97.9 mV (70 C)
+     - 0.0001 dB (70 C)
+     - 1.60 mV (0 C)
+     - 98.2 mV (70 C)
    * - After a power-up with PD high, the same corners
-     - 0.0001 dB (0 C)
-     - 1.57 mV (0 C)
-     - 97.9 mV (70 C)
+     - 0.0003 dB (0 C)
+     - 1.60 mV (0 C)
+     - 98.2 mV (70 C)
+   * - From power-down, ss, 0.81 V and 0.99 V, 70 C, passives high
+     - 0.002 dB (0.81 V)
+     - 1.29 mV (0.99 V)
+     - 98.9 mV (0.81 V)
 
 The limits are 0.5 dB and 10 mV in the window from 0.4 ms to 1.4 ms after
 PD falls, and 89 mV of settled tone for 100 mV peak at the input. The
-power-up bench also woke the filter at tt, slow and fast (1.40 mV, 2.66 mV
-and 1.08 mV of common-mode error), both benches at ff, 0.99 V, 0 C with
-the passives low (1.47 mV), and the wake bench at ss, 0.81 V, 70 C with
-the passives high (1.21 mV), in ``signoff sim`` runs, nominal, on the
-netlists of 24f5f29. No other crossing of process, supply, temperature and
+power-up bench also woke the filter at tt, slow and fast (1.42 mV, 2.25 mV
+and 1.06 mV of common-mode error), and both benches at ff, 0.99 V, 0 C with
+the passives low (1.50 mV), in ``signoff sim`` runs, nominal, on the
+netlists of 2b08968. No other crossing of process, supply, temperature and
 passives was run with these benches on this revision.
 
 .. figure:: wakeup.png
@@ -797,13 +822,13 @@ The items below are open or carry a small margin on this revision.
    * - Item
      - Status
    * - Well forward bias at 70 C with mismatch
-     - Met with 7.2 mV of margin: 192.8 mV worst of 180 runs at fast,
-       0.81 V, 70 C, sample 24, against 200 mV (none of 180 runs within
-       7 mV of the limit).
+     - Met with 6.8 mV of margin: 193.2 mV worst of 180 runs at fast,
+       0.81 V, 70 C, sample 24, against 200 mV (2 of 180 runs within 7 mV
+       of the limit).
    * - THD at fast
-     - -40.68 dB worst of 30 samples at fast (sample 25), against -40 dB,
+     - -40.81 dB worst of 30 samples at fast (sample 25), against -40 dB,
        the only run of 90 within 1 dB of the limit. The next two samples at
-       fast lie at -41.17 dB and -41.26 dB. Each added device or drawn cell
+       fast lie at -41.32 dB and -41.36 dB. Each added device or drawn cell
        draws new mismatch dice, so this margin can move by about 1 dB with
        the next change.
    * - THD at 70 C with the passives high
@@ -813,10 +838,10 @@ The items below are open or carry a small margin on this revision.
      - 41.0 dB worst, against 53.2 dB with only nipaf_bq1 extracted. The
        cause was not analysed. The row is a stretch row, and 30 dB is met.
    * - Cost of the sign-off
-     - 393 R of CPU time (R = 11.31 s, 74.2 minutes) against the 300 R that
+     - 338 R of CPU time (R = 12.27 s, 69.0 minutes) against the 300 R that
        NIPAF architecture, section 12.1, sets, because most slow ripple runs
        still stall in the wake-up (design notes, section 8.5). The
-       clean-clone run of 7c9b949 took 860 s on 8 cores.
+       clean-clone run of 85a9fc0 took 950 s on 8 cores.
    * - Release of the start-up kick
      - At ff, 0.99 V with the passives high the kick's pull-up carries 0.73
        to 0.80 of the current of the one VNB unit that releases it, so a
@@ -827,12 +852,16 @@ The items below are open or carry a small margin on this revision.
      - At slow, vcv in nipaf_vcm rises to 1.28 V for a few microseconds
        after the hold releases, forward-biasing a junction by about 0.47 V
        (design notes, section 8.6).
-   * - Cutoff and response at the passive crossings
-     - The cutoff misses at ss, 0 C with low passives (13.88 kHz), at ff,
-       0 C with low passives (13.08 kHz) and at ff, 70 C with high passives
-       (7.42 kHz), as section 4 explains, in the record of 454d88b, on
-       which nipaf_bq2 was schematic. These stand on the sign-off's list of
-       open items. The crossings were not recorded again on this revision.
+   * - Cutoff at the passive crossings
+     - The cutoff misses at ss, 0.81 V, 0 C with low passives (12.91 kHz)
+       and at ff, 0.99 V, 70 C with high passives (7.21 kHz), as section 4
+       explains (make crossings on revision 2b08968). Both stand on the
+       sign-off's list of open items.
+   * - Cutoff at ss, 70 C with the passives high
+     - Met by 59 Hz, 7559 Hz at 0.81 V against 7500 Hz (ac bench,
+       nominal). A higher figure there needs more unit current at 70 C,
+       which costs THD at 70 C with the passives high (about 0.13 dB for
+       each per cent of cutoff, design notes 2.16).
    * - Cutoff in silicon
      - The capacitors are centred on the extracted netlist. Magic adds
        coupling from the met4 top-plate buses to the met3 bottom plates on

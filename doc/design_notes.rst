@@ -355,7 +355,10 @@ ss, 70 C with the passives high.
    rose there, so the sink ratio keeps the units' current at 70 C within
    about 1 % of its level before at ss, and V_FB is raised 0.5 mV by the two
    trim segments (R_X 6.04 um to 8.1 um, R_W 2.35 um to 4.6 um), which
-   gains THD back at about 0.3 dB per mV.
+   gains THD back at about 0.3 dB per mV. In the CI run of 85a9fc0 the
+   cutoff at ss, 0.81 V, 70 C with the passives high is 7559 Hz, THD at
+   fast -40.81 dB (worst of 30) and the worst forward bias 193.2 mV,
+   against 192.8 mV on 7c9b949.
 
 3. Distortion
 -------------
@@ -964,18 +967,16 @@ ss, 70 C with the passives high.
    both biquads extracted by Magic (``signoff sim`` at slow, nominal, with
    ``rusage all``, on commit efd05a4).
 
-   ``.ci/run`` on a clean clone of 7c9b949, after the start-up change of
-   section 2.15 and with the configuration nipaf_ff_passives_high added,
-   took 860 s on 8 cores (spec of nipaf 547 s, its faults 114 s), with
-   R = 11.31 s, the median of three runs of the reference load beside it
-   (13.13 s, 11.31 s and 10.23 s). The benches and faults used 74.2
-   CPU-minutes, 393 R: psrr and ripple 191 R (17 of the 30 slow ripple
-   runs 50 s to 158 s, the others about 5 s), thd 75 R with no run above
-   1.2 R, junction 28 R, model 24 R, the other benches of nipaf 27 R, the
-   faults 28 R against 25 R, and the wake and power-up rows at ff with the
-   passives high 20 R. Against efd05a4 the benches of nipaf took 65.0
-   CPU-minutes against 71.1 and 345 R against 334 R, the difference in R
-   coming from R itself (11.31 s against 12.76 s).
+   ``.ci/run`` on a clean clone of 85a9fc0, with the configurations
+   nipaf_ff_passives_high and nipaf_ss_passives_high, took 950 s on 8 cores
+   (spec of nipaf 506 s, its faults 113 s), with R = 12.27 s, the median of
+   three runs of the reference load beside it (10.75 s, 14.06 s and
+   12.27 s). The benches and faults used 69.0 CPU-minutes, 338 R: psrr and
+   ripple 135 R (11 of the 30 slow ripple runs 53 s to 172 s, the others
+   5 s to 8 s), thd 71 R with no run above 1.1 R, junction 22 R, model
+   27 R, the other benches of nipaf 25 R, the faults 27 R against 25 R, the
+   wake and power-up rows at ff with the passives high 28 R, and the cutoff
+   and wake rows at ss with the passives high 2 R.
 
 8.6 Sink diode node of nipaf_vcm above the supply at the hold release
    In the slow wake-up, vcv (the drain of the VCM string's sink, behind the

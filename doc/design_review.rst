@@ -242,10 +242,10 @@ point at the corner's process and passives).
        density.
      - bias bench (w1_off at 0 C and 70 C, the vcm_offset row);
        crossings tt_cold and ff_cold_passives_low
-     - w1_off within 0.21 mV at 0 C and 70 C at every corner (largest
-       0.21 mV, fast, 0 C); 0.21 mV at tt_cold and 0.00 mV at
-       ff_cold_passives_low, whose cutoff is 13.08 kHz (listed with the
-       passive crossings; make crossings on revision 454d88b)
+     - w1_off within 0.36 mV at 0 C and 70 C at every corner (largest
+       0.36 mV, slow, 0 C, CI of 85a9fc0); 0.24 mV at tt_cold and 0.32 mV at
+       ff_cold_passives_low, whose cutoff is 12.26 kHz (make crossings on
+       revision 2b08968)
    * - R4.2
      - The junction budget counted V_FB alone, not the node offsets and
        the resistor corners.
@@ -308,7 +308,14 @@ point at the corner's process and passives).
      - serious
      - xms4 of three L 20 in series (design notes 2.15).
      - nipaf_ff_passives_high rows
-     - met, 1.57 mV worst (CI of 7c9b949)
+     - met, 1.60 mV worst (CI of 85a9fc0)
+   * - S2
+     - At ss, 70 C with the passives high the cutoff read 7.49 kHz, 8 % below
+       its 0 C figure.
+     - moderate
+     - VBP diode carries 1.17 I less 1.04 I_G (design notes 2.16).
+     - nipaf_ss_passives_high rows
+     - met, 7.56 kHz (CI of 85a9fc0)
 
 4. Review of the simulation cost
 --------------------------------

@@ -8,8 +8,10 @@ pseudo-differential unit on pfet_01v8_lvt in weak inversion, and the bias loop
 forces the bulk transconductance of a replica of that unit to ln 2 / R_B
 against res_high_po. The units' well voltage V_FB below VDDA is the loop's
 well step plus a complementary part from the kit's vertical PNP, so it falls
-by 4 mV to 6 mV from 0 C to 70 C instead of rising. The circuits are
-hand-written SPICE for ngspice 45.
+by 4 mV to 6 mV from 0 C to 70 C instead of rising. The units' gate line
+takes back a copy of the PNP branch's current, which falls with temperature,
+so the cutoff falls by no more than about 4 % from 0 C to 70 C. The circuits
+are hand-written SPICE for ngspice 45.
 
 ```
          VDD ──┤header├── VDDA (switched rail)                PD ──► nipaf_pd
@@ -26,9 +28,10 @@ nipaf_vcm  ── VCM = VDDA − V_FB (PNP complementary current) ── CMFB re
 ## Results
 
 The table gives every row of the sign-off run inside `.ci/run` on a clean
-clone of commit 7c9b949, whose last lines read SIGNOFF PASS for nipaf,
-nipaf_bq1, nipaf_bq2 and nipaf_ff_passives_high (doc/characteristics.rst,
-generated from that run).
+clone of commit 85a9fc0, whose last lines read SIGNOFF PASS for nipaf,
+nipaf_bq1, nipaf_bq2, nipaf_ff_passives_high and nipaf_ss_passives_high
+(doc/characteristics.rst, generated from that run), and the cutoff at the
+passive crossings from `make crossings` on revision 2b08968.
 Both biquads are simulated in every bench from Magic's extraction of their
 drawn layout, with parallel fingers merged by `make layout`; the other
 blocks are schematic. So the rows of the whole filter are tagged extracted
@@ -36,31 +39,34 @@ in doc/characteristics.rst. The two own rows (V_FB slope, W1 less VCM) come
 from the bias bench, which holds only the schematic nipaf_bias and
 nipaf_vcm. Model cutoff and dynamic range come from the state-space model,
 read against the transistor filter. That `.ci/run` printed a ci time of
-860 s on 8 cores, where the reference load gave R = 11.31 s, and its benches
-and faults used 393 R (74.2 minutes) of CPU time (design notes, section
+950 s on 8 cores, where the reference load gave R = 12.27 s, and its benches
+and faults used 338 R (69.0 minutes) of CPU time (design notes, section
 8.5).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 8.14 kHz (9.66 kHz at tt, 11.55 kHz at fast) | slow | met |
-| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.20 dB at tt, 0.52 dB | fast | met |
-| PSRR at 1 kHz, 30 samples | 40 dB min | 48.3 dB | slow, sample 24 | met |
-| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.68 dB (-42.87 dB at tt, -42.32 dB at slow); 1 of 90 runs within 1 dB of the limit | fast, sample 25 | met |
-| Noise, 100 Hz to 10 kHz | 120 uVrms max | 73.5 uVrms | tt | met |
-| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.0001 dB, 1.76 mV | tt, slow | met |
-| The same at ff, 0.99 V with the passives high, 0 C to 70 C (nipaf_ff_passives_high) | 0.5 dB, 10 mV max | 0.0001 dB, 1.57 mV | 0 C | met |
-| The same after a power-up with PD high (own rows, nipaf_ff_passives_high) | 0.5 dB, 10 mV max | 0.0001 dB, 1.57 mV | 0 C | met |
-| Settled tone after the wake-up and the power-up (own rows, nipaf_ff_passives_high) | 89 mV min | 97.9 mV | 70 C | met |
-| Active power at 0.9 V | 40 uW max | 24.0 uW | tt | met |
-| Power-down current | 100 nA max | 89.3 nA | fast | met |
-| Least phase margin | 45 deg min | 52.1 deg (bias loop) | fast | met |
+| Cutoff, -3 dB | 7.5 kHz to 12.5 kHz | 7.76 kHz (9.52 kHz at tt, 11.76 kHz at fast) | slow | met |
+| The same at ss, 70 C with the passives high, 0.81 V and 0.99 V (nipaf_ss_passives_high) | 7.5 kHz to 12.5 kHz | 7.56 kHz | 0.81 V | met |
+| The same at the passive crossings, ss, 0.81 V, 0 C, passives low and ff, 0.99 V, 70 C, passives high | 7.5 kHz to 12.5 kHz | 12.91 kHz, 7.21 kHz | make crossings | missed, listed |
+| Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.20 dB at tt, 0.57 dB | fast | met |
+| PSRR at 1 kHz, 30 samples | 40 dB min | 48.3 dB | slow, sample 16 | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.81 dB (-43.43 dB at tt, -42.83 dB at slow); 1 of 90 runs within 1 dB of the limit | fast, sample 25 | met |
+| Noise, 100 Hz to 10 kHz | 120 uVrms max | 74.1 uVrms | tt | met |
+| Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.002 dB, 1.59 mV | slow | met |
+| The same at ff, 0.99 V with the passives high, 0 C to 70 C (nipaf_ff_passives_high) | 0.5 dB, 10 mV max | 0.0001 dB, 1.60 mV | 70 C, 0 C | met |
+| The same after a power-up with PD high (own rows, nipaf_ff_passives_high) | 0.5 dB, 10 mV max | 0.0003 dB, 1.60 mV | 0 C | met |
+| The same at ss, 70 C with the passives high, 0.81 V and 0.99 V (nipaf_ss_passives_high) | 0.5 dB, 10 mV max | 0.002 dB, 1.29 mV | 0.81 V, 0.99 V | met |
+| Settled tone after the wake-up and the power-up (own rows) | 89 mV min | 98.2 mV | ff, 70 C | met |
+| Active power at 0.9 V | 40 uW max | 23.8 uW | tt | met |
+| Power-down current | 100 nA max | 85.2 nA | fast | met |
+| Least phase margin | 45 deg min | 52.4 deg (bias loop) | fast | met |
 | Start-up current | 50 nA min | 552 nA | slow | met |
-| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 192.8 mV; none of 180 runs within 7 mV of the limit | fast, 0.81 V, sample 24 | met |
-| Model cutoff against the transistor filter | 3 % max | 1.29 % | fast | met |
-| V_FB at 0 C less at 70 C (own row) | 0 mV to 15 mV | 4.0 mV (5.1 mV at tt, 5.3 mV at slow) | fast | met |
-| W1 less VCM at 0 C and 70 C (own row) | 2 mV max | 0.30 mV | slow | met |
-| Ripple rejection (stretch), 30 samples | 30 dB min | 41.0 dB | fast, sample 20 | met |
-| Dynamic range (stretch) | 58 dB min | 61.4 dB | fast | met |
+| Well forward bias at 70 C, 0.81 V and 0.99 V, 30 samples | 200 mV max | 193.2 mV; 2 of 180 runs within 7 mV of the limit | fast, 0.81 V, sample 24 | met |
+| Model cutoff against the transistor filter | 3 % max | 1.77 % | fast | met |
+| V_FB at 0 C less at 70 C (own row) | 0 mV to 15 mV | 3.9 mV (5.0 mV at tt, 5.2 mV at slow) | fast | met |
+| W1 less VCM at 0 C and 70 C (own row) | 2 mV max | 0.36 mV | slow | met |
+| Ripple rejection (stretch), 30 samples | 30 dB min | 40.8 dB | fast, sample 30 | met |
+| Dynamic range (stretch) | 58 dB min | 61.6 dB | fast | met |
 
 The datasheet (doc/datasheet.rst) has the pins and interface requirements,
 the electrical characteristics of every row with its typical and worst
@@ -96,6 +102,7 @@ its reason.
 |---|---|
 | signoff/nipaf.toml | every row of the specification at tt, slow and fast, the project's own rows and two planted faults |
 | signoff/nipaf_ff_passives_high.toml | the wake-up rows at ff, 0.99 V with the passives high at 0 C, 27 C, 50 C and 70 C, from power-down and after a power-up with PD high, and one planted fault |
+| signoff/nipaf_ss_passives_high.toml | the cutoff window and the wake-up rows at ss, 70 C with the passives high, at 0.81 V and 0.99 V |
 | signoff/nipaf_bq1.toml, signoff/nipaf_bq2.toml | DRC, LVS and extraction of each drawn biquad, its section row and its planted fault |
 
 The blocks' netlists, which these configurations share, are listed in
