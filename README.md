@@ -106,7 +106,8 @@ its reason.
 | signoff/nipaf_bq1.toml, signoff/nipaf_bq2.toml | DRC, LVS and extraction of each drawn biquad, its section row and its planted fault |
 
 The blocks' netlists, which these configurations share, are listed in
-signoff/parts/nipaf_netlists.toml.
+signoff/parts/nipaf_netlists.toml, and the wake bench with its rows that
+the two own corner sets share in signoff/parts/nipaf_wake_rows.toml.
 
 ## Commands
 
