@@ -182,6 +182,8 @@ architecture, section 12.1), and raised V_FB by 0.5 mV. Against the run of
 9.52 kHz at tt and 11.55 kHz to 11.76 kHz at fast. The worst THD moved from
 -40.68 dB to -40.81 dB (fast, sample 25), the worst forward bias from 192.8 mV to
 193.2 mV, and the worst PSRR stayed at 48.3 dB (slow, now sample 16).
+The thd row is met at the three corners above only: at 70 C with the
+passives high THD fails -40 dB (section 9).
 
 3.1 Reference
 ~~~~~~~~~~~~~
@@ -814,7 +816,7 @@ build and never committed.
 9. Known limits
 ---------------
 
-The items below are open or carry a small margin on this revision.
+The items below are missed, open or carry a small margin on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -832,8 +834,14 @@ The items below are open or carry a small margin on this revision.
        draws new mismatch dice, so this margin can move by about 1 dB with
        the next change.
    * - THD at 70 C with the passives high
-     - Not run on this revision. On c8e7bc8 it missed -40 dB on every
-       process at 0.81 V (NIPAF architecture, section 12.6).
+     - Fails -40 dB at 0.81 V on ss, tt and ff, and at ff, 0.99 V. The
+       worst of 30 samples is -38.89 dB at ss (21 samples over -40 dB),
+       -38.37 dB at tt (28), -37.85 dB at ff (30) and -38.31 dB at ff,
+       0.99 V (28), each at sample 25 (``signoff sim`` of the thd bench on
+       revision a3680ea). The nominal figure at ff, 0.99 V is -39.58 dB
+       with the merged netlist (design notes, section 8.4). No row at 70 C
+       is built, so the sign-off does not judge this range; the miss stands
+       on its list of open items.
    * - Ripple rejection with both biquads extracted
      - 41.0 dB worst, against 53.2 dB with only nipaf_bq1 extracted. The
        cause was not analysed. The row is a stretch row, and 30 dB is met.

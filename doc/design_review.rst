@@ -391,7 +391,8 @@ reference load.
        budget is a ceiling. The rows at 70 C are not added on this revision.
      - cost table of a clean-clone run
      - CI: 90 THD runs take 84.4 R, the longest 18.4 s (1.4 R); the
-       rows at 70 C are not built on this revision
+       rows at 70 C are not built, and THD there fails -40 dB
+       (datasheet, section 9)
    * - R5.9
      - An operating-point check with a band around one nominal current
        refuses valid states.

@@ -30,8 +30,10 @@ nipaf_vcm  ── VCM = VDDA − V_FB (PNP complementary current) ── CMFB re
 The table gives every row of the sign-off run inside `.ci/run` on a clean
 clone of commit 85a9fc0, whose last lines read SIGNOFF PASS for nipaf,
 nipaf_bq1, nipaf_bq2, nipaf_ff_passives_high and nipaf_ss_passives_high
-(doc/characteristics.rst, generated from that run), and the cutoff at the
-passive crossings from `make crossings` on revision 2b08968.
+(doc/characteristics.rst, generated from that run), the cutoff at the
+passive crossings from `make crossings` on revision 2b08968, and THD at 70 C
+with the passives high from `signoff sim` of the thd bench, 30 samples, on
+revision a3680ea (datasheet, section 9).
 Both biquads are simulated in every bench from Magic's extraction of their
 drawn layout, with parallel fingers merged by `make layout`; the other
 blocks are schematic. So the rows of the whole filter are tagged extracted
@@ -50,7 +52,7 @@ and faults used 338 R (69.0 minutes) of CPU time (design notes, section
 | The same at the passive crossings, ss, 0.81 V, 0 C, passives low and ff, 0.99 V, 70 C, passives high | 7.5 kHz to 12.5 kHz | 12.91 kHz, 7.21 kHz | make crossings | missed, listed |
 | Response error against Butterworth | 0.5 dB at tt, 1.0 dB | 0.20 dB at tt, 0.57 dB | fast | met |
 | PSRR at 1 kHz, 30 samples | 40 dB min | 48.3 dB | slow, sample 16 | met |
-| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.81 dB (-43.43 dB at tt, -42.83 dB at slow); 1 of 90 runs within 1 dB of the limit | fast, sample 25 | met |
+| THD at 200 mVpp, 1 kHz, 30 samples | -40 dB max | -40.81 dB at the CI corners (-43.43 dB at tt, -42.83 dB at slow), 1 of 90 runs within 1 dB of the limit; -37.85 dB at 70 C with the passives high | fast, sample 25; ff, 0.81 V, 70 C, sample 25 | met at the three CI corners; fails at 70 C with the passives high (listed) |
 | Noise, 100 Hz to 10 kHz | 120 uVrms max | 74.1 uVrms | tt | met |
 | Wake-up amplitude and common-mode error | 0.5 dB, 10 mV max | 0.002 dB, 1.59 mV | slow | met |
 | The same at ff, 0.99 V with the passives high, 0 C to 70 C (nipaf_ff_passives_high) | 0.5 dB, 10 mV max | 0.0001 dB, 1.60 mV | 70 C, 0 C | met |
