@@ -843,8 +843,9 @@ The items below are missed, open or carry a small margin on this revision.
        is built, so the sign-off does not judge this range; the miss stands
        on its list of open items.
    * - Ripple rejection with both biquads extracted
-     - 41.0 dB worst, against 53.2 dB with only nipaf_bq1 extracted. The
-       cause was not analysed. The row is a stretch row, and 30 dB is met.
+     - 40.8 dB worst (fast, sample 30, CI run of 85a9fc0), against
+       53.2 dB with only nipaf_bq1 extracted (run of 391cf71). The cause
+       was not analysed. The row is a stretch row, and 30 dB is met.
    * - Cost of the sign-off
      - 338 R of CPU time (R = 12.27 s, 69.0 minutes) against the 300 R that
        NIPAF architecture, section 12.1, sets, because most slow ripple runs
@@ -867,7 +868,7 @@ The items below are missed, open or carry a small margin on this revision.
        sign-off's list of open items.
    * - Cutoff at ss, 70 C with the passives high
      - Met by 59 Hz, 7559 Hz at 0.81 V against 7500 Hz (ac bench,
-       nominal). A higher figure there needs more unit current at 70 C,
+       nominal, CI run of 85a9fc0). A higher figure there needs more unit current at 70 C,
        which costs THD at 70 C with the passives high (about 0.13 dB for
        each per cent of cutoff, design notes 2.16).
    * - Cutoff in silicon
